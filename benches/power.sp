@@ -1,0 +1,97 @@
+KOSAR power: integer frames at 16 kS/s, then at 250 kS/s after a rate change mid-frame
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include $ROOT/build/cells.spice
+.include sg13g2_stdcell.spice
+.include $ROOT/blocks/kosar_core/kosar_core.spice
+.include $ROOT/blocks/kosar_adc/kosar_adc.spice
+.param vdd=1.2 vref=0.9 vcm=0.45
+.temp 27
+.option method=gear reltol=1e-4
+
+* INPUT: centre of code 683
+.param code=683
+.param vin={(code-511.5)*2*vref/1024}
+.param unit_cap=6.32f
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref 100
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm 100
+
+* CLOCK: 256 kHz, then 4 MHz from 162.5 us, in the low half of cycle 5 of the third frame
+* SPEED rises with the clock change, as a user raising the rate would do it.
+.param switch=162.5u
+vslow slow 0 pulse(0 {vdd} 0 1n 1n 1.95213u 3.90625u)
+vfast fast 0 pulse(0 {vdd} {switch+125n} 1n 1n 124n 250n)
+bclk clk_src 0 v = time < switch ? v(slow) : v(fast)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 3.25u 0 3.251u {vdd})
+ren en_src en 50
+vspeed speed_src 0 pwl(0 0 {switch} 0 {switch+1n} {vdd})
+rspeed speed_src speed 50
+
+* INPUT through 1 kohm a side
+vinp inp_src 0 {vcm+vin/2}
+vinn inn_src 0 {vcm-vin/2}
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+* CONVERTER
+xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 kosar_adc
+xload9 l9 d9 vdd 0 sg13g2_inv_1
+xload0 l0 d0 vdd 0 sg13g2_inv_1
+xloaddone ldone done vdd 0 sg13g2_inv_1
+
+.tran 10n 180u 0 50n
+.control
+save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(vdd) i(vdd) v(vref_src) i(vref) v(vcm_src) i(vcm)
+run
+let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6) gt 0.5)*64
++ + (v(d5) gt 0.5)*32 + (v(d4) gt 0.5)*16 + (v(d3) gt 0.5)*8 + (v(d2) gt 0.5)*4
++ + (v(d1) gt 0.5)*2 + (v(d0) gt 0.5)
+let drawn = -(v(vdd)*i(vdd) + v(vref_src)*i(vref) + v(vcm_src)*i(vcm))
+let drawn_vcm = -v(vcm_src)*i(vcm)
+
+* FRAMES: slow between DONE 1 and 2, fast between DONE 4 and 6, counted from the rising edges
+meas tran slow_start when v(done)=0.5 rise=1
+meas tran slow_stop when v(done)=0.5 rise=2
+meas tran fast_start when v(done)=0.5 rise=4
+meas tran fast_stop when v(done)=0.5 rise=6
+meas tran slow_energy integ drawn from=$&slow_start to=$&slow_stop
+meas tran fast_energy integ drawn from=$&fast_start to=$&fast_stop
+meas tran slow_energy_vcm integ drawn_vcm from=$&slow_start to=$&slow_stop
+meas tran fast_energy_vcm integ drawn_vcm from=$&fast_start to=$&fast_stop
+meas tran slow_vref_charge integ i(vref) from=$&slow_start to=$&slow_stop
+meas tran fast_vref_charge integ i(vref) from=$&fast_start to=$&fast_stop
+meas tran fast_vcm_charge integ i(vcm) from=$&fast_start to=$&fast_stop
+let slow_uw = slow_energy/(slow_stop - slow_start)*1e6
+let fast_uw = fast_energy/(fast_stop - fast_start)*1e6
+let vcm_slow_uw = slow_energy_vcm/(slow_stop - slow_start)*1e6
+let vcm_fast_uw = fast_energy_vcm/(fast_stop - fast_start)*1e6
+meas tran cu_vref param='unit_cap*vref'
+let vref_charge_cu = -fast_vref_charge/2/cu_vref
+let vref_charge_slow_cu = -slow_vref_charge/cu_vref
+let vcm_charge_cu = -fast_vcm_charge/2/cu_vref
+print fast_uw slow_uw vcm_fast_uw vcm_slow_uw vref_charge_cu vref_charge_slow_cu vcm_charge_cu
+
+* RATE CHANGE: every code, before and after it, against the first
+meas tran code1 find code when v(done)=0.5 fall=1
+meas tran code2 find code when v(done)=0.5 fall=2
+meas tran code3 find code when v(done)=0.5 fall=3
+meas tran code4 find code when v(done)=0.5 fall=4
+meas tran code5 find code when v(done)=0.5 fall=5
+meas tran code6 find code when v(done)=0.5 fall=6
+let spread = vector(5)
+let spread[0] = abs(code2 - code1)
+let spread[1] = abs(code3 - code1)
+let spread[2] = abs(code4 - code1)
+let spread[3] = abs(code5 - code1)
+let spread[4] = abs(code6 - code1)
+let switch_error_lsb = vecmax(spread)
+print code1 code3 switch_error_lsb
+.endc
+.end

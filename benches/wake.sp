@@ -1,0 +1,57 @@
+KOSAR wake: first conversion after EN against the third, at 16 kS/s
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include $ROOT/build/cells.spice
+.include sg13g2_stdcell.spice
+.include $ROOT/blocks/kosar_core/kosar_core.spice
+.include $ROOT/blocks/kosar_adc/kosar_adc.spice
+.param vdd=1.2 vref=0.9 vcm=0.45
+.temp 27
+.option method=gear reltol=1e-4
+
+* INPUT: centre of code 683
+.param code=683
+.param vin={(code-511.5)*2*vref/1024}
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref 100
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm 100
+
+* CLOCK 256 kHz, SPEED low, EN low for 20 us
+* EN rises 1.3 us after a falling edge, well away from both clock edges.
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 1.95213u 3.90625u)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 20u 0 20.001u {vdd})
+ren en_src en 50
+vspeed speed 0 0
+
+* INPUT through 1 kohm a side
+vinp inp_src 0 {vcm+vin/2}
+vinn inn_src 0 {vcm-vin/2}
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+* CONVERTER
+xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 kosar_adc
+xload9 l9 d9 vdd 0 sg13g2_inv_1
+xload0 l0 d0 vdd 0 sg13g2_inv_1
+xloaddone ldone done vdd 0 sg13g2_inv_1
+
+.tran 10n 220u 0 50n
+.control
+save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
+run
+let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6) gt 0.5)*64
++ + (v(d5) gt 0.5)*32 + (v(d4) gt 0.5)*16 + (v(d3) gt 0.5)*8 + (v(d2) gt 0.5)*4
++ + (v(d1) gt 0.5)*2 + (v(d0) gt 0.5)
+meas tran first_code find code when v(done)=0.5 fall=1
+meas tran third_code find code when v(done)=0.5 fall=3
+meas tran first_done when v(done)=0.5 rise=1
+let error_lsb = abs(first_code - third_code)
+print first_code third_code error_lsb
+.endc
+.end

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with the specification, the plan and the locked limits
+in hand. Each finding below has a failing case worked through by hand, its severity, the fix that is now in the
+design (or the reason for none), and the test or run that covers it. A second reading of the plan added cases
+R1 to R4. Where a covering run does not exist yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 512-unit array switched in complement moves the differential by 2 LSB a unit, so the tenth decision
+       repeated the ninth and every odd code was missing (+0.8 V gave 966, not 967).
+     - High
+     - The one-unit CD rests at VCM and moves by one LSB for the tenth comparison. The controller sets it
+       from VCM to VREF on the p side and to ground on the n side after the ninth decision.
+     - ``sweep`` (odd and even code centres), ``dnl`` row (pending, model)
+   * - 2
+     - A plain stacked transmission gate at the slow corner sits near threshold around 0.5 V input. Its
+       on-resistance spread gives HD3 near -33 dBc and an SNDR near 33 dB.
+     - High
+     - The NMOS gates of both stacked transmission gates are bootstrapped from a kit capacitor (case R2).
+     - ``sndr`` row (pending, model); sampler Ron(V) block bench at each corner
+   * - 3
+     - A sampler wide enough for the distortion budget puts over 20 fF on the top plate and 45 to 56 fC of
+       signal-dependent charge on it.
+     - High
+     - Top-plate parasitic budget of 5 fF a side; the bootstrap keeps the switches small.
+     - ``sweep`` at every corner
+   * - 4
+     - With a middle node held at VCM, the top-side NMOS leaks 260 pA or more at 85 C. A PMOS well on the
+       middle node forward-biases by 0.45 V at +FS.
+     - High
+     - No middle-node tie; wells at the rails.
+     - ``hold`` at the fast corner, both ends, input held and swung; planted fault ``sampler_well_on_vcm``
+   * - 5
+     - The n-side drivers received the p-side levels, so both arrays moved together and +0.8 V read 1023.
+     - High
+     - Kit inverters in the controller's output buffers make LVLB and SMPB.
+     - ``sweep`` at typical
+   * - 6
+     - PH1 fell before LVL changed, so small caps returned to their old rail and the two-step saving was
+       lost.
+     - Medium
+     - LVL and MID are registered on the same falling edge; PH1 is a pulse that starts at that edge.
+     - ``power`` prints the VREF charge per conversion and VCM's net charge, to be read against the ideal 277
+       and 596 Cu*VREF^2
+   * - 7
+     - The comparator reset with CLKC falling, 0.1 to 0.3 ns after the edge that samples its decision.
+     - High
+     - An output latch holds the decision from the decision until the next CLKC rise.
+     - ``sweep`` at the fast corner
+   * - 8
+     - D held its last code through reset, so its ten bits were unknown until the first conversion.
+     - Medium
+     - EN low clears D and DONE.
+     - ``ctrl_reset`` row (Icarus reset test)
+   * - 9
+     - CLKC low turned the preamplifier tail off and its common source floated.
+     - Low
+     - The tail node is pulled to VDD while CLKC is low.
+     - ``powerdown`` (current from a transient)
+   * - 10
+     - The DC error sum left out code rounding: integer codes at code centres after a fractional mean offset
+       add up to 0.5 LSB.
+     - Medium
+     - 0.5 LSB of rounding is in the budget (1.95 of 2 LSB); the offset removed is the mean error of the six
+       points.
+     - ``sweep``
+   * - R1
+     - The hold bench put no voltage across the open switch. In a 16 kS/s conversion at the fast corner, the
+       n side has VGS = 0 and VDS = 0.45 V for up to 39 us, and 1 nA moves 3.2 pF by 7 LSB.
+     - High
+     - ``hold.drift_lsb`` is the worst of four cases: each end of full scale, with the input held at the
+       sampled end and swung to the other end (0.9 V across the switch, more than a conversion puts there).
+     - ``hold`` at the fast corner
+   * - R2
+     - Finding 2 was accepted as a miss of the binding SNDR row at the slow corner.
+     - High
+     - Bootstrapped NMOS gates in both stacked transmission gates, sized at the slow corner before the
+       sampler's ports were fixed (IN TOP SMP SMPB VDD VSS, unchanged).
+     - Sampler tracking bench at each corner; ``sndr`` row (pending, model)
+   * - R3
+     - DNL and INL judged on schematic capacitors would pass an extracted array whose C7 is off by half a
+       unit of routing capacitance.
+     - High
+     - The model will read C8..C0, CD and the top-plate parasitic from the extracted half array of the same
+       CI run.
+     - ``dnl`` and ``inl`` rows, pending until the drawn array and the model exist
+   * - R4
+     - SPEED and the clock raised together in cycle 5 left PH1 long at the fast clock, so C7 sat at VCM at the
+       comparison and DONE marked a code 128 LSB off.
+     - High
+     - A synchronised SPEED change abandons the frame without DONE, loads SPD at once and restarts the full
+       sampling phase. DONE at f_14 also needs the first synchroniser stage to agree. A change inside the
+       last clock cycle of a frame is still seen only at the next frame, which it abandons.
+     - ``power`` (rate raised with the clock in cycle 5 of a frame, ``switch_error_lsb``); controller Icarus
+       runs

@@ -1,0 +1,73 @@
+#!/usr/bin/env tclsh
+# Structural tests of the netlists that the benches rest on.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set passed 0
+set failed 0
+
+proc check {name condition detail} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# LEAF PORTS
+# kosar_core instantiates each leaf by position, so a reordered pin in a schematic would wire it wrongly.
+set ports {
+    sampler    {IN TOP SMP SMPB VDD VSS}
+    bp_driver  {LVL MID PH1 OUT VREF VCM VDD VSS}
+    comparator {INP INN CLKC OUTP OUTN VDD VSS}
+    phase_gen  {CLK CONV SPD CLKC PH1 VDD VSS}
+}
+foreach {cell expected} $ports {
+    set path [file join $root build xschem $cell.spice]
+    set found {}
+    if {[file exists $path]} {
+        regexp -line "^\\.subckt $cell (.*)$" [slurp $path] -> found
+    }
+    check "$cell ports" {[string trim $found] eq $expected} "found '$found', expected '$expected'"
+}
+
+# ARRAY
+set text [slurp [file join $root blocks cdac cdac.spice]]
+regexp -line {^\.subckt cdac (.*)$} $text -> found
+check "cdac ports" {$found eq "TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD VSS"} "found '$found'"
+foreach {bottom count} {B8 256 B7 128 B6 64 B5 32 B4 16 B3 8 B2 4 B1 2 B0 1 BD 1} {
+    set units [regexp -all -line "^XU\\S+ TOP $bottom cap_cmim w=2u l=2u$" $text]
+    check "cdac $bottom units" {$units == $count} "$units units, expected $count"
+}
+check "cdac no m=" {![regexp -line {^X.* m=} $text]} "a unit carries m="
+
+set scratch [file join $root build tests]
+file mkdir $scratch
+exec tclsh [file join $root blocks cdac cdac.tcl] [file join $scratch cdac.spice]
+check "cdac.spice is what cdac.tcl writes" {[slurp [file join $scratch cdac.spice]] eq $text} "regenerate with tclsh blocks/cdac/cdac.tcl"
+
+# CORE WIRING
+# Every leaf instance in kosar_core has as many nodes as its cell has ports.
+set core [string map {"\n+" " "} [slurp [file join $root blocks kosar_core kosar_core.spice]]]
+dict set ports cdac {TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD VSS}
+foreach line [split $core "\n"] {
+    set words [regexp -all -inline {\S+} $line]
+    set cell [lindex $words end]
+    if {[string match x* [lindex $words 0]] && [dict exists $ports $cell]} {
+        set nodes [expr {[llength $words] - 2}]
+        set wanted [llength [dict get $ports $cell]]
+        check "kosar_core [lindex $words 0]" {$nodes == $wanted} "$nodes nodes for $wanted ports"
+    }
+}
+
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
