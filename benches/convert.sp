@@ -7,11 +7,11 @@ KOSAR one conversion at 250 kS/s of a DC input
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
-.temp 27
 .option method=gear
 
 * INPUT: +0.3 V differential, which an ideal converter reads as code 682
 .param vin=0.3
+.csparam ideal_code={floor(vin/(2*vref/1024)) + 512}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -46,7 +46,6 @@ let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6)
 + + (v(d5) gt 0.5)*32 + (v(d4) gt 0.5)*16 + (v(d3) gt 0.5)*8 + (v(d2) gt 0.5)*4
 + + (v(d1) gt 0.5)*2 + (v(d0) gt 0.5)
 meas tran code_out find code when v(done)=0.5 fall=1
-meas tran ideal_code param='floor(vin/(2*vref/1024)) + 512'
 print code_out ideal_code
 .endc
 .end

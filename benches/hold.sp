@@ -6,12 +6,12 @@ KOSAR hold: top-plate drift over 62.5 us with the DAC in the sampling state
 .include sg13g2_stdcell.spice
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
-.temp 27
 .option method=gear reltol=1e-4
 
 * CASE: sign of the sampled end, and whether the input then swings to the other end
 .param sign=1 swing=0
 .param lsb={2*vref/1024}
+.csparam lsb_volts={lsb}
 .param sampled_p={vcm+sign*vref/2} sampled_n={vcm-sign*vref/2}
 .param later_p={swing ? sampled_n : sampled_p} later_n={swing ? sampled_p : sampled_n}
 
@@ -60,8 +60,7 @@ foreach case 1 2 3 4
   let vd = v(xcore.top_p) - v(xcore.top_n)
   meas tran start find vd at=2.5u
   meas tran stop find vd at=65u
-  meas tran step_lsb param='lsb'
-  let results[index] = abs(stop - start)/step_lsb
+  let results[index] = abs(stop - start)/lsb_volts
   let index = index + 1
 end
 let drift_pos_held_lsb = results[0]

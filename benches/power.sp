@@ -7,13 +7,13 @@ KOSAR power: integer frames at 16 kS/s, then at 250 kS/s after a rate change mid
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
-.temp 27
 .option method=gear reltol=1e-4
 
 * INPUT: centre of code 683
 .param code=683
 .param vin={(code-511.5)*2*vref/1024}
 .param unit_cap=6.32f
+.csparam unit_charge={unit_cap*vref}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -72,10 +72,9 @@ let slow_uw = slow_energy/(slow_stop - slow_start)*1e6
 let fast_uw = fast_energy/(fast_stop - fast_start)*1e6
 let vcm_slow_uw = slow_energy_vcm/(slow_stop - slow_start)*1e6
 let vcm_fast_uw = fast_energy_vcm/(fast_stop - fast_start)*1e6
-meas tran cu_vref param='unit_cap*vref'
-let vref_charge_cu = -fast_vref_charge/2/cu_vref
-let vref_charge_slow_cu = -slow_vref_charge/cu_vref
-let vcm_charge_cu = -fast_vcm_charge/2/cu_vref
+let vref_charge_cu = -fast_vref_charge/2/unit_charge
+let vref_charge_slow_cu = -slow_vref_charge/unit_charge
+let vcm_charge_cu = -fast_vcm_charge/2/unit_charge
 print fast_uw slow_uw vcm_fast_uw vcm_slow_uw vref_charge_cu vref_charge_slow_cu vcm_charge_cu
 
 * RATE CHANGE: every code, before and after it, against the first

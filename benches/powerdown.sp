@@ -7,7 +7,6 @@ KOSAR power-down: supply and reference current with EN low
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
-.temp 27
 .option method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES

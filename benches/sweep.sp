@@ -7,7 +7,6 @@ KOSAR DC sweep: six code centres at 250 kS/s, common offset removed
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
-.temp 27
 .option method=gear reltol=1e-4
 
 * CODE CENTRES, odd and even, over 0.8 of full scale
@@ -15,6 +14,8 @@ KOSAR DC sweep: six code centres at 250 kS/s, common offset removed
 .param lsb={2*vref/1024}
 .param in1={(code1-511.5)*lsb} in2={(code2-511.5)*lsb} in3={(code3-511.5)*lsb}
 .param in4={(code4-511.5)*lsb} in5={(code5-511.5)*lsb} in6={(code6-511.5)*lsb}
+.csparam expected1={code1} expected2={code2} expected3={code3}
+.csparam expected4={code4} expected5={code5} expected6={code6}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -61,21 +62,15 @@ meas tran out3 find code when v(done)=0.5 fall=3
 meas tran out4 find code when v(done)=0.5 fall=4
 meas tran out5 find code when v(done)=0.5 fall=5
 meas tran out6 find code when v(done)=0.5 fall=6
-meas tran error1 param='out1-code1'
-meas tran error2 param='out2-code2'
-meas tran error3 param='out3-code3'
-meas tran error4 param='out4-code4'
-meas tran error5 param='out5-code5'
-meas tran error6 param='out6-code6'
-let offset_lsb = (error1 + error2 + error3 + error4 + error5 + error6)/6
-let residual = abs(vector(6))
-let residual[0] = abs(error1 - offset_lsb)
-let residual[1] = abs(error2 - offset_lsb)
-let residual[2] = abs(error3 - offset_lsb)
-let residual[3] = abs(error4 - offset_lsb)
-let residual[4] = abs(error5 - offset_lsb)
-let residual[5] = abs(error6 - offset_lsb)
-let error_lsb = vecmax(residual)
+let error = vector(6)
+let error[0] = out1 - expected1
+let error[1] = out2 - expected2
+let error[2] = out3 - expected3
+let error[3] = out4 - expected4
+let error[4] = out5 - expected5
+let error[5] = out6 - expected6
+let offset_lsb = mean(error)
+let error_lsb = vecmax(abs(error - offset_lsb))
 print out1 out2 out3 out4 out5 out6
 print offset_lsb error_lsb
 .endc

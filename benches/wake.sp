@@ -7,7 +7,6 @@ KOSAR wake: first conversion after EN against the third, at 16 kS/s
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
-.temp 27
 .option method=gear reltol=1e-4
 
 * INPUT: centre of code 683

@@ -58,8 +58,8 @@ set deck [inline $deck $root]
 regsub -all {mos_tt} $deck "mos_$process" deck
 regsub -all {cap_typ} $deck "cap_$cap" deck
 regsub -all {res_typ} $deck "res_$res" deck
-regsub -all -line {^\.temp .*$} $deck ".temp $temp" deck
-regsub -line {^\.end\s*$} $deck ".param vdd=$vdd\n.end" deck
+# Decks carry no .temp, since the last one in a deck wins; the corner's is added here.
+regsub -line {^\.end\s*$} $deck ".temp $temp\n.param vdd=$vdd\n.end" deck
 
 set folder [file join $root build run $bench-$corner]
 file mkdir $folder
