@@ -36,6 +36,9 @@ rinn inn_src inn 1k
 
 * CONVERTER
 xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 kosar_adc
+* The controller's reset reaches SMP at the first falling clock edge, so the top plates
+* float at the operating point; they start at VCM.
+.ic v(xadc.xcore.top_p)={vcm} v(xadc.xcore.top_n)={vcm}
 xloaddone ldone done vdd 0 sg13g2_inv_1
 
 .tran 1n 5.2u 0 5n

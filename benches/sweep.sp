@@ -7,7 +7,7 @@ KOSAR DC sweep: six code centres at 250 kS/s, common offset removed
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
 
 * CODE CENTRES, odd and even, over 0.8 of full scale
 .param code1=103 code2=298 code3=513 code4=606 code5=777 code6=920
@@ -45,6 +45,9 @@ rinn inn_src inn 1k
 
 * CONVERTER, outputs loaded by a kit gate each
 xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 kosar_adc
+* The controller's reset reaches SMP at the first falling clock edge, so the top plates
+* float at the operating point; they start at VCM.
+.ic v(xadc.xcore.top_p)={vcm} v(xadc.xcore.top_n)={vcm}
 xload9 l9 d9 vdd 0 sg13g2_inv_1
 xload0 l0 d0 vdd 0 sg13g2_inv_1
 xloaddone ldone done vdd 0 sg13g2_inv_1

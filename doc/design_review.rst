@@ -27,7 +27,9 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
        on-resistance spread gives HD3 near -33 dBc and an SNDR near 33 dB.
      - High
      - The NMOS gates of both stacked transmission gates are bootstrapped from a kit capacitor (case R2).
-     - ``sndr`` row (pending, model); sampler Ron(V) block bench at each corner
+     - ``sndr`` row (pending, model). The sampler's tracking bench gives an on-resistance spread times CT of
+       1.7, 4.0 and 2.0 ns at tt, slow and fast, and 72, 66 and 75 dB for a full-scale 124 kHz sine
+       (schematic, block bench)
    * - 3
      - A sampler wide enough for the distortion budget puts over 20 fF on the top plate and 45 to 56 fC of
        signal-dependent charge on it.
@@ -39,7 +41,8 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
        middle node forward-biases by 0.45 V at +FS.
      - High
      - No middle-node tie; wells at the rails.
-     - ``hold`` at the fast corner, both ends, input held and swung; planted fault ``sampler_well_on_vcm``
+     - ``hold`` at the fast corner, both ends, input held and swung: 0.30 LSB held, 3.81 LSB swung
+       (schematic), so the row is pending; see R1
    * - 5
      - The n-side drivers received the p-side levels, so both arrays moved together and +0.8 V read 1023.
      - High
@@ -51,7 +54,10 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
      - Medium
      - LVL and MID are registered on the same falling edge; PH1 is a pulse that starts at that edge.
      - ``power`` prints the VREF charge per conversion and VCM's net charge, to be read against the ideal 277
-       and 596 Cu*VREF^2
+       and 596 Cu*VREF^2. At code 683 and typical it reads 557 Cu*VREF from VREF and a net 127 from VCM
+       (schematic). The block bench of one driver shows the VCM step taking half the charge of an MSB move
+       from ground to VREF and returning it on the way down; the rest of the gap to the ideal is not broken
+       down yet.
    * - 7
      - The comparator reset with CLKC falling, 0.1 to 0.3 ns after the edge that samples its decision.
      - High
@@ -65,8 +71,10 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
    * - 9
      - CLKC low turned the preamplifier tail off and its common source floated.
      - Low
-     - The tail node is pulled to VDD while CLKC is low.
-     - ``powerdown`` (current from a transient)
+     - The tail node is pulled to VSS while CLKC is low. Pulling it to VDD, as first planned, leaves the input
+       pair conducting into the preamplifier outputs, which are reset to VSS.
+     - ``powerdown`` (current from a transient); planted fault ``comparator_tail_to_vdd``, which puts the
+       VDD pull back and must fail ``power_16k``
    * - 10
      - The DC error sum left out code rounding: integer codes at code centres after a fractional mean offset
        add up to 0.5 LSB.
@@ -80,13 +88,16 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
      - High
      - ``hold.drift_lsb`` is the worst of four cases: each end of full scale, with the input held at the
        sampled end and swung to the other end (0.9 V across the switch, more than a conversion puts there).
-     - ``hold`` at the fast corner
+     - ``hold`` at the fast corner: missed, 3.81 LSB in the swung case (schematic). The top-side NMOS,
+       with its gate and the plate both at 0 V, passes about 0.18 nA; three attempts are recorded in the note
+       on sampler hold leakage, and the row stays pending
    * - R2
      - Finding 2 was accepted as a miss of the binding SNDR row at the slow corner.
      - High
      - Bootstrapped NMOS gates in both stacked transmission gates, sized at the slow corner before the
        sampler's ports were fixed (IN TOP SMP SMPB VDD VSS, unchanged).
-     - Sampler tracking bench at each corner; ``sndr`` row (pending, model)
+     - Sampler tracking bench at each corner (66 dB sine tracking at slow, schematic); ``sndr`` row
+       (pending, model)
    * - R3
      - DNL and INL judged on schematic capacitors would pass an extracted array whose C7 is off by half a
        unit of routing capacitance.
@@ -101,5 +112,5 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
      - A synchronised SPEED change abandons the frame without DONE, loads SPD at once and restarts the full
        sampling phase. DONE at f_14 also needs the first synchroniser stage to agree. A change inside the
        last clock cycle of a frame is still seen only at the next frame, which it abandons.
-     - ``power`` (rate raised with the clock in cycle 5 of a frame, ``switch_error_lsb``); controller Icarus
-       runs
+     - ``power`` (rate raised with the clock in cycle 5 of a frame, ``switch_error_lsb``, 0 at typical,
+       schematic); the controller's self-checking bench is not built yet
