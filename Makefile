@@ -27,8 +27,9 @@ netlists: $(NETLISTS)
 
 # The array is typed by its script; the committed netlist must match it.
 cdac:
-	tclsh blocks/cdac/cdac.tcl
-	git diff --quiet -- blocks/cdac/cdac.spice || { echo "cdac.spice differs from cdac.tcl"; exit 1; }
+	@mkdir -p build
+	tclsh blocks/cdac/cdac.tcl build/cdac.spice
+	cmp -s build/cdac.spice blocks/cdac/cdac.spice || { echo "cdac.spice differs from cdac.tcl"; exit 1; }
 
 build/cells.spice: $(NETLISTS) blocks/cdac/cdac.spice
 	@mkdir -p build

@@ -47,14 +47,14 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
      - The n-side drivers received the p-side levels, so both arrays moved together and +0.8 V read 1023.
      - High
      - Kit inverters in the controller's output buffers make LVLB and SMPB.
-     - ``sweep`` at typical
+     - ``sweep`` at every corner; planted fault ``n_driver_on_p_level`` (the C7 driver of the n side on LVL7)
    * - 6
      - PH1 fell before LVL changed, so small caps returned to their old rail and the two-step saving was
        lost.
      - Medium
      - LVL and MID are registered on the same falling edge; PH1 is a pulse that starts at that edge.
      - ``power`` prints the VREF charge per conversion and VCM's net charge, to be read against the ideal 277
-       and 596 Cu*VREF^2. At code 683 and typical it reads 557 Cu*VREF from VREF and a net 127 from VCM
+       and 596 Cu*VREF^2. At code 683 and typical it reads 548 Cu*VREF from VREF and a net 120 from VCM
        (schematic). The block bench of one driver shows the VCM step taking half the charge of an MSB move
        from ground to VREF and returning it on the way down; the rest of the gap to the ideal is not broken
        down yet.
@@ -73,8 +73,9 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
      - Low
      - The tail node is pulled to VSS while CLKC is low. Pulling it to VDD, as first planned, leaves the input
        pair conducting into the preamplifier outputs, which are reset to VSS.
-     - ``powerdown`` (current from a transient); planted fault ``comparator_tail_to_vdd``, which puts the
-       VDD pull back and must fail ``power_16k``
+     - ``powerdown`` (current from a transient). The planted fault ``comparator_tail_to_vdd`` puts the VDD
+       pull back and is aimed at ``power_16k``, but the faulty power run stops with a time-step error after
+       the rate change, so it is not caught and stands in ``signoff/pending`` as a listed miss
    * - 10
      - The DC error sum left out code rounding: integer codes at code centres after a fractional mean offset
        add up to 0.5 LSB.

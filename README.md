@@ -18,26 +18,27 @@ phase first, which roughly halves the charge drawn from VREF.
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads,
-kit models), simulated in ngspice by `signoff sim signoff/kosar.toml BENCH --corner CORNER` on 2026-12-24.
-The model rows are not built yet.
+kit models), simulated in ngspice by `signoff run signoff/kosar.toml` inside `.ci/run` on a clean clone,
+2026-12-24. The model rows are not built yet.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | DC sweep, worst residual after the mean offset, 250 kS/s | 2 LSB | 1 | 1 | 1 | met |
 | the same sweep on 5 mismatch seeds | 2 LSB | 0.50 to 1.17 | | | met |
-| untrimmed offset (printed) | | 0.0 LSB | 0.0 LSB | 0.0 LSB | |
+| untrimmed offset (printed), no mismatch | | 0.0 LSB | 0.0 LSB | 0.0 LSB | |
+| untrimmed offset (printed), 5 mismatch seeds | | -10.5 to -1.3 LSB | | | |
 | hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 3.81 | missed, pending |
 | first conversion after EN against the third, 16 kS/s | 2 LSB | 0 | 0 | 0 | met |
-| power at 250 kS/s, VDD, VREF and VCM | 5 uW | 2.62 | | | met |
-| power at 16 kS/s | 0.5 uW | 0.226 | | | met |
+| power at 250 kS/s, VDD, VREF and VCM | 5 uW | 2.59 | | | met |
+| power at 16 kS/s | 0.5 uW | 0.225 | | | met |
 | power-down current (stretch) | 10 nA | | | 467 | missed, stretch |
 | DNL, INL, SNDR, model agreement | | | | | model not built |
 
 The hold row is met with the input held at the sampled end (0.30 LSB) and missed only when the input swings
 to the other end during the hold; the cause and three attempts are in the note on sampler hold leakage. The
-power bench also prints the VREF charge of one conversion at code 683: 557 Cu*VREF, and VCM supplies a
-net 127 Cu*VREF. The plan's ideal figures, averaged over inputs, are 277 for two-step and 596 for one-step
-switching.
+power bench also prints the charge of one conversion at code 683 and 250 kS/s: VREF supplies 548 Cu*VREF
+(548 Cu*VREF^2 of energy) and VCM a net 120 Cu*VREF. The plan's ideal energies, averaged over 4001 inputs,
+are 277 Cu*VREF^2 for two-step and 596 for one-step switching; the gap at this code is not broken down yet.
 
 ## Sign-off
 
@@ -87,16 +88,17 @@ IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path):
 ## Testbenches
 
 Converter benches are in `benches/` and are run by `signoff` at each corner; block benches sit beside their
-schematics and are run by hand at the corner written in them. Run times are wall-clock on one thread of this
-machine with other runs sharing it.
+schematics and are run by hand at the corner written in them. Run times are wall-clock on one thread, from
+the same CI run for the converter benches (up to eight runs sharing eight cores) and from hand runs at
+typical for the block benches.
 
 | bench | purpose | run time |
 |---|---|---|
-| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 8.5 to 9.6 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | 35 s |
-| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 7 to 8 min |
-| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | 13 min at `reltol=1e-4` |
-| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | 14 s |
+| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 8.2 to 9.3 min |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | 44 s |
+| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 4.6 to 5.1 min |
+| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | 7.6 min |
+| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | 16 s |
 | `benches/convert.sp` | one conversion at typical, for `make convert` | 1 min |
 | `blocks/sampler/tb_sampler_track.sp` | on-resistance over the input range, settling, injection, sine tracking | 1.7 min |
 | `blocks/sampler/tb_sampler_hold.sp` | one plate's drift, input held and swung | 2 s |
