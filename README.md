@@ -19,7 +19,7 @@ phase first, which roughly halves the charge drawn from VREF.
 
 Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads,
 kit models), simulated in ngspice by `signoff run signoff/kosar.toml` inside `.ci/run` on a clean clone,
-2026-12-24. The model rows are not built yet.
+2026-12-25; the run of 2026-12-24 gave the same figures. The model rows are not built yet.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -88,23 +88,27 @@ IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path):
 ## Testbenches
 
 Converter benches are in `benches/` and are run by `signoff` at each corner; block benches sit beside their
-schematics and are run by hand at the corner written in them. Run times are wall-clock on one thread, from
-the same CI run for the converter benches (up to eight runs sharing eight cores) and from hand runs at
-typical for the block benches.
+schematics and are run by hand at the corner written in them. Run times are wall-clock on one thread. The
+converter benches' times come from the CI run of 2026-12-25, with up to eight runs sharing eight cores; that
+machine ran the bp_driver and phase_gen benches 2.0 times slower than the machine of 2026-12-24, where the
+other block benches were timed by hand at typical. On the slower machine the sweep deck is over the ten
+minutes asked of a transistor run, and the power deck probably is too (it was not timed alone); see
+`signoff/pending`. The whole of `.ci/run` took 61 minutes there, 38 of them in the benches and 19 in the
+planted faults.
 
 | bench | purpose | run time |
 |---|---|---|
-| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 8.2 to 9.3 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | 44 s |
-| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 4.6 to 5.1 min |
-| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | 7.6 min |
-| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | 16 s |
-| `benches/convert.sp` | one conversion at typical, for `make convert` | 1 min |
+| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 17.1 to 19.7 min (16.8 alone) |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | 1.7 min |
+| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 11.5 to 12.4 min |
+| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | 19.2 min |
+| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | 35 s |
+| `benches/convert.sp` | one conversion at typical, for `make convert` | 2.4 min alone |
 | `blocks/sampler/tb_sampler_track.sp` | on-resistance over the input range, settling, injection, sine tracking | 1.7 min |
 | `blocks/sampler/tb_sampler_hold.sp` | one plate's drift, input held and swung | 2 s |
 | `blocks/comparator/tb_comparator.sp` | decision time at three common modes, output latch, energy, kickback | 2.2 min |
-| `blocks/bp_driver/tb_bp_driver.sp` | two-step settling of the MSB plate and its VREF and VCM charge | 11 s |
-| `blocks/phase_gen/tb_phase_gen.sp` | PH1 width in both modes, CLKC delay and energy | 46 s |
+| `blocks/bp_driver/tb_bp_driver.sp` | two-step settling of the MSB plate and its VREF and VCM charge | 11 s (22 s on 2026-12-25) |
+| `blocks/phase_gen/tb_phase_gen.sp` | PH1 width in both modes, CLKC delay and energy | 46 s (94 s on 2026-12-25) |
 
 ## Repository
 
