@@ -31,7 +31,7 @@ kit models), simulated in ngspice by `signoff run signoff/kosar.toml` inside `.c
 | first conversion after EN against the third, 16 kS/s | 2 LSB | 0 | 0 | 0 | met |
 | power at 250 kS/s, VDD, VREF and VCM | 5 uW | 2.59 | | | met |
 | power at 16 kS/s | 0.5 uW | 0.225 | | | met |
-| power-down current (stretch) | 10 nA | | | 467 | missed, stretch |
+| power-down current (stretch): VDD, VREF and VCM | 10 nA | | | 467 (444, 13, 10) | missed, stretch |
 | DNL, INL, SNDR, model agreement | | | | | model not built |
 
 The hold row is met with the input held at the sampled end (0.30 LSB) and missed only when the input swings

@@ -32,6 +32,8 @@ The differential limit of 1 LSB allows about 0.5 LSB a side, so all three miss b
 ## What would fix it
 
 The NMOS must be held off with a negative VGS in both directions of the swing. That needs either an off-level
-below VSS on its gate or a middle node driven to the held plate voltage within a millivolt, and neither can
-be made from sg13_lv devices without a new supply or an amplifier that runs through every hold. The row
-stays pending with its figure until one of them is designed. The held cases meet the row.
+below VSS on its gate, pumped there by a kit capacitor as the bootstrap lifts it when on, or a middle node
+driven to the held plate voltage within a millivolt, which needs an amplifier running through every hold.
+A gate below VSS forward-biases the n+ junctions of the device that drives it, so the pumped level must stay
+within about 0.3 V of VSS. Neither is designed yet, and the row stays pending with its figure. The held cases
+meet the row.
