@@ -2,15 +2,15 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := sampler bp_driver comparator phase_gen
+LEAVES := sampler bp_driver comparator phase_gen trim_switch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/ctrl/kosar_ctrl_cosim.so
 CORNER ?= tt
 BENCH ?= convert
 
-.PHONY: all netlists cosim cdac sim convert test signoff clean
+.PHONY: all netlists cosim cdac layout plots sim convert test signoff clean
 
-all: netlists cdac cosim build/cells.spice build/spice/.spiceinit
+all: netlists cdac cosim layout build/cells.spice build/spice/.spiceinit
 
 # LEAF NETLISTS
 .SECONDEXPANSION:
@@ -35,6 +35,22 @@ build/cells.spice: $(NETLISTS) blocks/cdac/cdac.spice
 	@mkdir -p build
 	{ for file in $(NETLISTS) blocks/cdac/cdac.spice; do echo ".include $(CURDIR)/$$file"; done; } > $@
 
+# DRAWN CORE
+# One Magic script draws the half array and the driver into build/layout.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/cdac.gds build/layout/bp_driver.gds
+build/layout/cdac.gds build/layout/bp_driver.gds &: layout/dac_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac_core.tcl > dac_core.log 2>&1 \
+	    || { cat dac_core.log; exit 1; }
+	grep -E 'LU.b|space|M[0-9n]\.|TM2|cdac|bp_driver' build/layout/dac_core.log
+
+# Datasheet picture of the half array, from the built layout.
+plots: doc/cdac_layout.png
+doc/cdac_layout.png: build/layout/cdac.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/cdac.gds $@
+
 # CONTROLLER FOR D_COSIM
 cosim: $(COSIM)
 $(COSIM): rtl/kosar_ctrl.sv rtl/kosar_ctrl_cosim.v rtl/build_cosim.tcl
@@ -49,16 +65,17 @@ build/spice/.spiceinit:
 	  echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )"; } > $@
 
 # HAND RUNS
-# make sim BENCH=sweep CORNER=slow runs one deck at one corner in build/run/BENCH-CORNER.
+# make sim BENCH=sweep CORNER=slow runs one bench at one corner, without its mismatch samples.
 sim: all
-	tclsh tools/sim.tcl $(BENCH) $(CORNER)
+	signoff sim signoff/kosar.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)-$(CORNER)
 
 convert: all
-	tclsh tools/sim.tcl convert tt
+	signoff sim signoff/kosar.toml convert --corner tt --samples 0 --out build/sim/convert-tt
 
 # TESTS
 test: all
 	tclsh tests/run.tcl
+	signoff run signoff/dac.toml
 	signoff run signoff/kosar.toml
 
 clean:

@@ -49,6 +49,7 @@ let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6)
 + + (v(d5) gt 0.5)*32 + (v(d4) gt 0.5)*16 + (v(d3) gt 0.5)*8 + (v(d2) gt 0.5)*4
 + + (v(d1) gt 0.5)*2 + (v(d0) gt 0.5)
 meas tran code_out find code when v(done)=0.5 fall=1
-print code_out ideal_code
+let error_lsb = abs(code_out - ideal_code)
+print code_out ideal_code error_lsb
 .endc
 .end

@@ -4,7 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it, with the specification, the plan and the locked limits
 in hand. Each finding below has a failing case worked through by hand, its severity, the fix that is now in the
 design (or the reason for none), and the test or run that covers it. A second reading of the plan added cases
-R1 to R4. Where a covering run does not exist yet, the row says so and the item stands in ``signoff/pending``.
+R1 to R4, and the drawn core added findings 12 to 14. Cases R5 and R6 were found in our own runs, on the
+extracted array and while splitting the switching charge. The gain trim of R5 changes the architecture and has
+not yet been through an independent reading. Where a covering run does not exist yet, the row says so and the
+item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -52,12 +55,12 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
      - PH1 fell before LVL changed, so small caps returned to their old rail and the two-step saving was
        lost.
      - Medium
-     - LVL and MID are registered on the same falling edge; PH1 is a pulse that starts at that edge.
-     - ``power`` prints the VREF charge per conversion and VCM's net charge, to be read against the ideal 277
-       and 596 Cu*VREF^2. At code 683 and typical it reads 548 Cu*VREF from VREF and a net 120 from VCM
-       (schematic). The block bench of one driver shows the VCM step taking half the charge of an MSB move
-       from ground to VREF and returning it on the way down; the rest of the gap to the ideal is not broken
-       down yet.
+     - LVL and MID are registered on the same falling edge; PH1 is a pulse that starts at that edge. LVL
+       reaches the drivers through a kit delay gate, so that MID has selected VCM before the level moves
+       (case R6), and LVL[9] stays high so that CD moves on MID[9] alone.
+     - ``power`` prints the VREF charge per conversion and VCM's net charge. The split by driver and phase
+       at code 683 and typical is in the note on switching charge: 484 Cu*VREF from VREF and a net 6 from
+       VCM, against 476 and 0 from a charge model of the same sequence (schematic cells, one frame)
    * - 7
      - The comparator reset with CLKC falling, 0.1 to 0.3 ns after the edge that samples its decision.
      - High
@@ -115,3 +118,45 @@ R1 to R4. Where a covering run does not exist yet, the row says so and the item 
        last clock cycle of a frame is still seen only at the next frame, which it abandons.
      - ``power`` (rate raised with the clock in cycle 5 of a frame, ``switch_error_lsb``, 0 at typical,
        schematic); the controller's self-checking bench is not built yet
+   * - 12
+     - The dummy ring's VSS top plates face TOP 1.8 to 3.4 um away and would add 6 to 11 fF of top-plate
+       parasitic.
+     - High
+     - The ring is four MIM strips whose TopMetal1 sits only at their corners, diagonal to every TOP edge.
+       The extracted TOP to VSS is still 24.6 fF, almost all of it Magic's fringe from TopMetal1 edges to
+       the substrate (case R5).
+     - ``cdac_top_parasitic`` row in ``signoff/dac.toml`` (extracted, missed, pending); ``sweep_error`` on
+       the extracted array at every corner
+   * - 13
+     - An absolute weight limit fails the cap corners, which move every unit by 10%.
+     - Medium
+     - Each bit is judged as its share of the total times 512 against its unit count.
+     - ``cdac_weight`` row at tt, slow and fast (extracted: 0.019, 0.017 and 0.021 units against 0.1); the
+       planted fault ``cdac_c8_unit_on_c7`` (one C8 unit on the C7 bus) reads 1.0 unit and is caught
+   * - 14
+     - The CPU count left out the faults, which rerun their row at every corner: aimed at the sweep and
+       power decks they cost about 290 CPU-minutes.
+     - Medium
+     - Faults are aimed at short rows: ``n_driver_on_p_level`` at the one-conversion row ``convert_error``
+       at every corner, the comparator fault at ``power_16k`` as before.
+     - The CI time of the clean-clone run, printed in the README
+   * - R5
+     - The extracted half array has 24.6 fF from TOP to the substrate, against 1.5 fF in the budget. With
+       2.5 fF of sampler and comparator and 1 fF of wiring, the gain error put the sweep's end points 3 LSB
+       out (100 for 103, 923 for 920; sweep 3.17 LSB at typical). Magic gives every TopMetal1 edge about
+       20 aF/um to the substrate even over wide Metal5, so no TOP routing over a 126 by 55 um array comes
+       near 1.5 fF.
+     - High
+     - Two units of C8 and two of C7 a side have their own bottom plates. A trim switch holds them at the
+       input while SMP is high and joins them to their bit 0.7 ns after SMP falls. They carry no sampled
+       charge, so the input's weight drops by 26 fF while every bit keeps its weight. Taking one unit from
+       each of C8 and C7 keeps the offset unchanged, since C8 and C7 rest on opposite rails.
+     - ``sweep_error`` and ``convert_error`` at every corner (extracted array); ``cdac_weight`` prints the
+       trim units' capacitance
+   * - R6
+     - ngspice folds case, so the controller's output buffers in ``kosar_core`` (``smp`` from ``SMP``,
+       ``lvl8`` from ``LVL8``) had their outputs on their inputs, and the blocks ran from ideal bridge edges.
+     - High
+     - The buffered nets carry a ``_buf`` suffix.
+     - ``tests/run.tcl`` fails on two names in ``kosar_core`` or ``kosar_adc`` that differ only in case
+

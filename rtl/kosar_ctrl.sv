@@ -16,7 +16,9 @@ module kosar_ctrl (
 );
 
     // C8 at VREF, C7..C0 at ground, CD held at VCM
-    localparam logic [9:0] LVL_SAMPLE = 10'b01_0000_0000;
+    // LVL[9] stays high, so CD moves on MID[9] alone: the drivers see LVL later than MID, and a level
+    // changing on the edge where MID[9] falls would put CD on the old rail for that delay.
+    localparam logic [9:0] LVL_SAMPLE = 10'b11_0000_0000;
     localparam logic [9:0] MID_SAMPLE = 10'b10_0000_0000;
 
     logic       enable_meta;
@@ -62,9 +64,7 @@ module kosar_ctrl (
             lvl_next = LVL_SAMPLE;
         end else if (cycle >= 4'd5 && cycle <= 4'd13) begin
             lvl_next[4'd13 - cycle] = ~decision;
-            if (cycle == 4'd13)
-                lvl_next[9] = 1'b1;
-            else
+            if (cycle != 4'd13)
                 lvl_next[4'd12 - cycle] = 1'b1;
         end
     end

@@ -30,6 +30,7 @@ set ports {
     bp_driver  {LVL MID PH1 OUT VREF VCM VDD VSS}
     comparator {INP INN CLKC OUTP OUTN VDD VSS}
     phase_gen  {CLK CONV SPD CLKC PH1 VDD VSS}
+    trim_switch {IN BT BIT SMP SMPB JOIN JOINB VDD VSS}
 }
 foreach {cell expected} $ports {
     set path [file join $root build xschem $cell.spice]
@@ -43,8 +44,8 @@ foreach {cell expected} $ports {
 # ARRAY
 set text [slurp [file join $root blocks cdac cdac.spice]]
 regexp -line {^\.subckt cdac (.*)$} $text -> found
-check "cdac ports" {$found eq "TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD VSS"} "found '$found'"
-foreach {bottom count} {B8 256 B7 128 B6 64 B5 32 B4 16 B3 8 B2 4 B1 2 B0 1 BD 1} {
+check "cdac ports" {$found eq "TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD BT8 BT7 VSS"} "found '$found'"
+foreach {bottom count} {B8 254 BT8 2 B7 126 BT7 2 B6 64 B5 32 B4 16 B3 8 B2 4 B1 2 B0 1 BD 1} {
     set units [regexp -all -line "^XU\\S+ TOP $bottom cap_cmim w=2u l=2u$" $text]
     check "cdac $bottom units" {$units == $count} "$units units, expected $count"
 }
@@ -55,10 +56,33 @@ file mkdir $scratch
 exec tclsh [file join $root blocks cdac cdac.tcl] [file join $scratch cdac.spice]
 check "cdac.spice is what cdac.tcl writes" {[slurp [file join $scratch cdac.spice]] eq $text} "regenerate with tclsh blocks/cdac/cdac.tcl"
 
+# NET NAMES
+# ngspice folds case, so two names that differ only in case are one net.
+foreach path [list [file join $root blocks kosar_core kosar_core.spice] [file join $root blocks kosar_adc kosar_adc.spice]] {
+    set spellings [dict create]
+    foreach line [split [string map {"\n+" " "} [slurp $path]] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 2 || [string index [lindex $words 0] 0] in {* .}} {
+            if {[string tolower [lindex $words 0]] ne ".subckt"} continue
+        }
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0 || [string index $word 0] eq "\["} continue
+            dict lappend spellings [string tolower $word] $word
+        }
+    }
+    set clashes {}
+    dict for {name found} $spellings {
+        if {[llength [lsort -unique $found]] > 1} {
+            lappend clashes [lsort -unique $found]
+        }
+    }
+    check "[file tail $path] net names differ in more than case" {[llength $clashes] == 0} "$clashes"
+}
+
 # CORE WIRING
 # Every leaf instance in kosar_core has as many nodes as its cell has ports.
 set core [string map {"\n+" " "} [slurp [file join $root blocks kosar_core kosar_core.spice]]]
-dict set ports cdac {TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD VSS}
+dict set ports cdac {TOP B8 B7 B6 B5 B4 B3 B2 B1 B0 BD BT8 BT7 VSS}
 foreach line [split $core "\n"] {
     set words [regexp -all -inline {\S+} $line]
     set cell [lindex $words end]

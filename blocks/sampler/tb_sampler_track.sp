@@ -142,7 +142,7 @@ rpar src_par in_par 1k
 vpar top_par 0 dc {vcm} ac 1
 xpar in_par top_par smp_par smpb_par vdd 0 sampler
 
-.tran 2n 22.6u 0 0.5n
+.tran 2n 22.6u 0 0.4n
 .control
 save v(smp1) v(smp_dc) v(in_ron) v(top_ron) v(top_step)
 + v(top_p1) v(top_n1) v(top_p2) v(top_n2) v(top_p3) v(top_n3) v(top_p4) v(top_n4)

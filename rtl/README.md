@@ -16,7 +16,7 @@ rising edge, a high half and a falling edge f_k.
 | SMP | out | 1 | sampler on (tracking) |
 | CONV | out | 1 | comparator clock gate, CLKC = CLK and CONV |
 | SPD | out | 1 | PH1 width select, synchronised SPEED |
-| LVL[9:0] | out | 10 | p-side rail of C8..C0 (bits 8..0) and of CD (bit 9), 1 is VREF |
+| LVL[9:0] | out | 10 | p-side rail of C8..C0 (bits 8..0) and of CD (bit 9, always 1 while enabled), 1 is VREF |
 | MID[9:0] | out | 10 | bits 8..0 send their cap through VCM during the next PH1 pulse, bit 9 holds CD at VCM |
 | D[9:0] | out | 10 | offset-binary code, 512 is mid-scale |
 | DONE | out | 1 | high for one cycle when D is new |
@@ -28,12 +28,14 @@ rising edge, a high half and a falling edge f_k.
 | f_4 | falls (sampling instant) | rises | sampling state | |
 | f_5 | | | LVL[8] = not b9, LVL[7] = 1 | b9 read (sign) |
 | f_6 to f_12 | | | LVL[9-n] = not b(10-n), LVL[8-n] = 1 | comparison n read |
-| f_13 | | | LVL[0] = not b1, LVL[9] = 1 | MID[9] = 0, b1 read |
+| f_13 | | | LVL[0] = not b1 | MID[9] = 0, b1 read |
 | f_14 | rises | falls | sampling state | b0 read, D loaded, DONE high, MID[9] = 1 |
 | f_15 | | | | DONE low |
 
-The sampling state has LVL[8] high, every other LVL bit low and MID[9] high, so C8 sits at VREF on the p side
-and CD rests at VCM. The decision of comparison n (n = 1 to 10) is read at f_(4+n) as OUTP and not OUTN, so an
+The sampling state has LVL[9] and LVL[8] high, every other LVL bit low and MID[9] high, so C8 sits at VREF on
+the p side and CD rests at VCM. LVL[9] never changes, and CD leaves VCM for its rail when MID[9] falls at f_13.
+The analog core delays LVL behind MID, so a level that changed on the edge where MID[9] falls would put CD on
+its old rail for that delay. The decision of comparison n (n = 1 to 10) is read at f_(4+n) as OUTP and not OUTN, so an
 undecided comparison gives 0. At every falling edge MID[k] for k = 0 to 8 is loaded with the exclusive or of the
 old and new LVL[k], so exactly the caps that change rail at that edge pass through VCM. The p-side levels hold
 the complement of b9..b1 at f_14, and D is taken from them.

@@ -45,6 +45,15 @@ sharing the machine):
 On the one-conversion deck, `xtrtol=4` and `xtrtol=7` gave codes 635 and 424 where the as-built setting
 gives 681, so trtol may not be raised, and no tolerance buys the factor of two that is missing.
 
+The wrong codes are a simulator artifact, not a comparator fault. We ran the one-conversion deck again at
+`xtrtol=7` (typical, schematic, +0.3 V) with the latch nodes saved. In the first comparison the latch decides
+correctly (sp at 0 V and sn at 1.2 V, 8 ns after CLKC rises), and about 13 ns after the clock edge both nodes
+return to 0.56 V and stay there, the latch's metastable point, so the output latch sees no decision and the
+code reads 424 for 682. The same happens in comparisons 4, 6 and 8. A regenerative latch cannot leave a
+resolved state on its own, so the loose time-step control walked the solution onto the metastable branch.
+Any later tolerance trial is judged on the latch waveforms (sp and sn held at the rails through the high
+half) as well as on the code.
+
 ## Fix so far
 
 The sweep, wake and power benches get the 30 minutes that signoff allows a run, so that a slow machine does
