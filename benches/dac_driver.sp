@@ -38,12 +38,13 @@ xiph1 ph1 ph1_n vdd 0 sg13g2_inv_1
 xdut lvl mid ph1 out vref vcm vdd 0 bp_driver
 
 * LOAD
-* C8 against the rest of the array on the top plate, the array's estimated bottom-plate
-* parasitic of C8, and the estimated wire from the driver to the array.
+* C8 against the rest of the array on the top plate. The extracted half array puts 77 fF from the C8 bus
+* and plates to the substrate and 80 fF to the plates of other bits, which their drivers hold; the wire
+* from the driver to the array edge is the 3 fF estimated in kosar_core.
 xc8 top out cap_cmim w=32.4u l=32.4u
 xcrest top 0 cap_cmim w=32.4u l=32.4u
-xwplate out 0 cparasitic c=12.8f
-xwout out 0 cparasitic c=15f
+xwplate out 0 cparasitic c=157f
+xwout out 0 cparasitic c=3f
 
 * The top plate is held only by capacitors; 1 Gohm to VCM gives the operating point a DC path
 * and moves it by under 1 uV within the run.

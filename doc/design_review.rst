@@ -37,8 +37,10 @@ item stands in ``signoff/pending``.
      - A sampler wide enough for the distortion budget puts over 20 fF on the top plate and 45 to 56 fC of
        signal-dependent charge on it.
      - High
-     - Top-plate parasitic budget of 5 fF a side; the bootstrap keeps the switches small.
-     - ``sweep`` at every corner
+     - Top-plate parasitic budget of 5 fF a side; the bootstrap keeps the switches small. The extracted
+       half array alone puts 24.6 fF on TOP in place of the 1.5 fF estimated for it, and the trim units of
+       case R5 take its gain out.
+     - ``sweep`` at every corner, on the extracted array; ``cdac_top_parasitic`` row (extracted)
    * - 4
      - With a middle node held at VCM, the top-side NMOS leaks 260 pA or more at 85 C. A PMOS well on the
        middle node forward-biases by 0.45 V at +FS.
@@ -50,7 +52,8 @@ item stands in ``signoff/pending``.
      - The n-side drivers received the p-side levels, so both arrays moved together and +0.8 V read 1023.
      - High
      - Kit inverters in the controller's output buffers make LVLB and SMPB.
-     - ``sweep`` at every corner; planted fault ``n_driver_on_p_level`` (the C7 driver of the n side on LVL7)
+     - ``sweep`` at every corner; planted fault ``n_driver_on_p_level`` (the C7 driver of the n side on LVL7),
+       aimed at ``convert_error``, reads 170 LSB at every corner and is caught
    * - 6
      - PH1 fell before LVL changed, so small caps returned to their old rail and the two-step saving was
        lost.
@@ -77,8 +80,9 @@ item stands in ``signoff/pending``.
      - The tail node is pulled to VSS while CLKC is low. Pulling it to VDD, as first planned, leaves the input
        pair conducting into the preamplifier outputs, which are reset to VSS.
      - ``powerdown`` (current from a transient). The planted fault ``comparator_tail_to_vdd`` puts the VDD
-       pull back and is aimed at ``power_16k``, but the faulty power run stops with a time-step error after
-       the rate change, so it is not caught and stands in ``signoff/pending`` as a listed miss
+       pull back and is aimed at ``power_16k``: the faulty copy reads 20.5 uW against 0.5 uW and is caught
+       (CI run of 2026-12-25). Before the controller buffers worked (case R6) its power run stopped with a
+       time-step error and the fault was a listed miss
    * - 10
      - The DC error sum left out code rounding: integer codes at code centres after a fractional mean offset
        add up to 0.5 LSB.

@@ -4,59 +4,86 @@ KOSAR is a 10-bit differential SAR ADC, hard IP for IHP SG13G2 on sg13_lv device
 85 C). It converts at 16 kS/s or 250 kS/s from a clock of 16 times the sample rate and sleeps with EN low. The
 input is sampled on the top plates of two binary-weighted cap_cmim arrays through bootstrapped, stacked
 transmission gates. Every bottom-plate move between VREF and ground passes through VREF/2 (VCM) for a short
-phase first, which roughly halves the charge drawn from VREF.
+phase first, which roughly halves the charge drawn from VREF. The half array and its driver are drawn in
+Magic, and every converter bench simulates them extracted.
 
 ```
- VINP --1k-- sampler --TOP_P--+-- cdac (C8..C0, CD) <== bp_driver x10 <==+
-                              |                                          | LVL, LVLB, MID, PH1
-                              +--> comparator --OUTP/OUTN (held)--> kosar_ctrl (SystemVerilog)
-                              |        ^ CLKC                 ^ CLK EN SPEED | SMP CONV SPD D[9:0] DONE
- VINN --1k-- sampler --TOP_N--+-- cdac (C8..C0, CD) <== bp_driver x10 <==+
-                                  phase_gen: CLK, CONV, SPD -> CLKC, PH1
+ VINP --1k-+- sampler --TOP_P--+-- cdac (C8..C0, CD; BT8, BT7) <== bp_driver x10 <==+
+           +- trim_switch x2 --'                                                   | LVL, LVLB, MID, PH1
+                               +--> comparator --OUTP/OUTN (held)--> kosar_ctrl (SystemVerilog)
+                               |        ^ CLKC                 ^ CLK EN SPEED | SMP CONV SPD D[9:0] DONE
+ VINN --1k-+- sampler --TOP_N--+-- cdac (C8..C0, CD; BT8, BT7) <== bp_driver x10 <==+
+           +- trim_switch x2 --'
+                                   phase_gen: CLK, CONV, SPD -> CLKC, PH1
 ```
+
+Four units a side (two of C8, two of C7) are trim units: their bottom plates follow the input while SMP is
+high and join their bit when the sampler has opened. They carry no sampled charge, which takes out the gain
+error of the 25 fF that the extracted array puts between TOP and the substrate.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads,
-kit models), simulated in ngspice by `signoff run signoff/kosar.toml` inside `.ci/run` on a clean clone,
-2026-12-25; the run of 2026-12-24 gave the same figures. The model rows are not built yet.
+The figures below come from `.ci/run` on a clean clone, 2026-12-25 (`signoff run` on both configurations).
+The half array and the driver are simulated from their Magic extraction (capacitance only); the sampler,
+comparator, phase_gen, trim switches and kit cells are xschem or kit netlists with junction areas, and the
+wiring between blocks is an estimated load. The model rows are not built yet.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| DC sweep, worst residual after the mean offset, 250 kS/s | 2 LSB | 1 | 1 | 1 | met |
-| the same sweep on 5 mismatch seeds | 2 LSB | 0.50 to 1.17 | | | met |
-| untrimmed offset (printed), no mismatch | | 0.0 LSB | 0.0 LSB | 0.0 LSB | |
-| untrimmed offset (printed), 5 mismatch seeds | | -10.5 to -1.3 LSB | | | |
-| hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 3.81 | missed, pending |
-| first conversion after EN against the third, 16 kS/s | 2 LSB | 0 | 0 | 0 | met |
-| power at 250 kS/s, VDD, VREF and VCM | 5 uW | 2.59 | | | met |
-| power at 16 kS/s | 0.5 uW | 0.225 | | | met |
-| power-down current (stretch): VDD, VREF and VCM | 10 nA | | | 467 (444, 13, 10) | missed, stretch |
-| DNL, INL, SNDR, model agreement | | | | | model not built |
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| DC sweep, worst residual after the mean offset, 250 kS/s | 2 LSB | 0 | 0 | 0.83 | extracted core | met |
+| the same sweep on 5 mismatch seeds | 2 LSB | 0 to 0.83 | | | extracted core | met |
+| one conversion of +0.3 V against code 682 (own row) | 2 LSB | 1 | 0 | 1 | extracted core | met |
+| untrimmed offset (printed), no mismatch | | 0.0 LSB | 0.0 LSB | -0.17 LSB | extracted core | |
+| untrimmed offset (printed), 5 mismatch seeds | | -2.0 to +7.0 LSB | | | extracted core | |
+| hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 3.41 | extracted core | missed, pending |
+| first conversion after EN against the third, 16 kS/s | 2 LSB | 0 | 0 | 0 | extracted core | met |
+| power at 250 kS/s, VDD, VREF and VCM | 5 uW | 2.93 | | | extracted core | met |
+| power at 16 kS/s | 0.5 uW | 0.253 | | | extracted core | met |
+| power-down current (stretch): VDD, VREF and VCM | 10 nA | | | 582 (559, 13, 10) | extracted core | missed, stretch |
+| half array: worst weight error, share of the total times 512 (own row) | 0.1 unit | 0.019 | 0.017 | 0.021 | extracted array | met |
+| half array: TOP to VSS (own row) | 1.5 fF | 24.6 | 24.6 | 24.6 | extracted array | missed, pending |
+| driver: MSB plate within 1/4 LSB after PH1, 250 kS/s (own row) | 80 ns | 13.9 | 18.4 | 10.2 | extracted driver | met |
+| DNL, INL, SNDR, model agreement | | | | | | model not built |
 
-The hold row is met with the input held at the sampled end (0.30 LSB) and missed only when the input swings
-to the other end during the hold; the cause and three attempts are in the note on sampler hold leakage. The
-power bench also prints the charge of one conversion at code 683 and 250 kS/s: VREF supplies 548 Cu*VREF
-(548 Cu*VREF^2 of energy) and VCM a net 120 Cu*VREF. The plan's ideal energies, averaged over 4001 inputs,
-are 277 Cu*VREF^2 for two-step and 596 for one-step switching; the gap at this code is not broken down yet.
+The hold row is met with the input held at the sampled end (0.41 LSB) and missed only when the input swings
+to the other end during the hold; the cause and three attempts are in the note on sampler hold leakage. Part
+of the held figure is a numerical drift of the 512 cap_cmim units on the floating top plate (see the note on
+corner crossings).
+
+The extracted array puts 24.6 fF between TOP and the substrate, sixteen times its budget, because Magic gives
+every TopMetal1 edge a fringe to the substrate that Metal5 does not shield. On the first extracted run the
+gain error put the sweep's ends 3 LSB out. The trim units take that gain out, and the sweep now reads the ideal
+codes at typical (note on the top-plate parasitic of the drawn half array).
+
+The power bench prints the charge of one conversion at code 683 and 250 kS/s: VREF supplies 668 Cu*VREF and
+VCM a net 9.0. On schematic cells the same conversion draws 486 from VREF, against 476 from a charge model of
+the two-step sequence (966 in one step), and the extracted array's wiring adds the rest (note on switching
+charge).
+
+The layout of the half array, from `make plots`:
+
+![half array](doc/cdac_layout.png)
 
 ## Sign-off
 
 `signoff` is a tool the project needs: it judges the benches against the locked limits in
-`signoff/kosar.limits.toml`. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN,
-because the items in `signoff/pending` are open; each has its reason there.
+`signoff/kosar.limits.toml` and the drawn core (DRC, LVS, extraction and its own rows) against
+`signoff/dac.toml`. Only a last line of SIGNOFF PASS is signed off. Today both runs end SIGNOFF OPEN, because
+the items in `signoff/pending` are open; each has its reason there.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Verilator, Icarus, the
-IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path):
+Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Verilator, Icarus, Magic,
+netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path):
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the netlists and the controller, then converts +0.3 V differential at typical (ideal code 682) |
-| `bash .ci/run` | installs missing packages, builds everything from source, runs `tests/run.tcl` and `signoff run signoff/kosar.toml` |
+| `make convert` | builds the netlists, the layout and the controller, then converts +0.3 V differential at typical (ideal code 682) through `signoff sim` |
+| `bash .ci/run` | installs missing packages, builds everything from source, runs `tests/run.tcl`, then `signoff run` on `signoff/dac.toml` and `signoff/kosar.toml` |
 
-`make sim BENCH=sweep CORNER=slow` runs one bench deck at one corner in `build/run/`.
+`make sim BENCH=sweep CORNER=slow` runs one bench at one corner through `signoff sim`, without its mismatch
+samples, in `build/sim/`. `make layout` draws the half array and the driver into `build/layout/`, and
+`make plots` renders `doc/cdac_layout.png` from it.
 
 ## Ports of kosar_adc
 
@@ -77,38 +104,51 @@ IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path):
 | block | view | contents |
 |---|---|---|
 | sampler | `blocks/sampler/sampler.sch` | two stacked transmission gates, NMOS gates bootstrapped from a 390 fF kit capacitor |
-| cdac | `blocks/cdac/cdac.spice`, generated by `cdac.tcl` | 512 units of cap_cmim 2 x 2 um, C8..C0 and CD |
-| bp_driver | `blocks/bp_driver/bp_driver.sch` | PMOS to VREF, transmission gate to VCM, NMOS to ground, break-before-make |
+| cdac | `blocks/cdac/cdac.spice`, generated by `cdac.tcl`; layout by `layout/dac_core.tcl` | 512 units of cap_cmim 2 x 2 um, C8..C0 and CD, two units each of C8 and C7 on the trim plates BT8 and BT7; common centroid of 32 by 16 units, 139 x 78 um |
+| bp_driver | `blocks/bp_driver/bp_driver.sch`; layout by `layout/dac_core.tcl` | PMOS to VREF, transmission gate to VCM, NMOS to ground, break-before-make; 5.7 x 10.7 um |
+| trim_switch | `blocks/trim_switch/trim_switch.sch` | a trim plate on the input while SMP is high, on its bit once JOIN rises |
 | comparator | `blocks/comparator/comparator.sch` | PMOS-input integrating preamplifier, NMOS latch, output latch held through CLKC low |
 | phase_gen | `blocks/phase_gen/phase_gen.sch` | CLKC = CLK and CONV, PH1 pulse after each falling edge |
-| kosar_core | `blocks/kosar_core/kosar_core.spice` | both samplers and arrays, 20 drivers, comparator, phase_gen, wire loads, output buffers |
+| kosar_core | `blocks/kosar_core/kosar_core.spice` | both samplers and arrays, 20 drivers, four trim switches, comparator, phase_gen, wire loads between blocks, output buffers (LVL through a delay gate) |
 | kosar_ctrl | `rtl/kosar_ctrl.sv` | frame, sequence, reset and SPEED rules; outputs registered on the falling edge |
 | kosar_adc | `blocks/kosar_adc/kosar_adc.spice` | kosar_core and kosar_ctrl through d_cosim and Verilator |
 
 ## Testbenches
 
-Converter benches are in `benches/` and are run by `signoff` at each corner; block benches sit beside their
-schematics and are run by hand at the corner written in them. Run times are wall-clock on one thread. The
-converter benches' times come from the CI run of 2026-12-25, with up to eight runs sharing eight cores; that
-machine ran the bp_driver and phase_gen benches 2.0 times slower than the machine of 2026-12-24, where the
-other block benches were timed by hand at typical. On the slower machine the sweep deck is over the ten
-minutes asked of a transistor run, and the power deck probably is too (it was not timed alone); see
-`signoff/pending`. The whole of `.ci/run` took 61 minutes there, 38 of them in the benches and 19 in the
-planted faults.
+Converter benches and the drawn core's benches are in `benches/` and are run by `signoff` at each corner;
+block benches sit beside their schematics and are run by hand at the corner written in them. Converter bench
+times are wall-clock from the CI run of 2026-12-25, with up to eight runs sharing eight cores; block bench
+times are hand runs on one thread, as timed on 2026-12-24. The whole of `.ci/run` took 37 minutes: 1 minute for the drawn core
+(DRC, LVS, extraction, its rows and its fault), 24 minutes for the converter's benches and 12 for its two
+planted faults. The sweep deck is still over the ten minutes asked of a transistor run (`signoff/pending`).
 
-| bench | purpose | run time |
-|---|---|---|
-| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 17.1 to 19.7 min (16.8 alone) |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | 1.7 min |
-| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 11.5 to 12.4 min |
-| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | 19.2 min |
-| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | 35 s |
-| `benches/convert.sp` | one conversion at typical, for `make convert` | 2.4 min alone |
-| `blocks/sampler/tb_sampler_track.sp` | on-resistance over the input range, settling, injection, sine tracking | 1.7 min |
-| `blocks/sampler/tb_sampler_hold.sp` | one plate's drift, input held and swung | 2 s |
-| `blocks/comparator/tb_comparator.sp` | decision time at three common modes, output latch, energy, kickback | 2.2 min |
-| `blocks/bp_driver/tb_bp_driver.sp` | two-step settling of the MSB plate and its VREF and VCM charge | 11 s (22 s on 2026-12-25) |
-| `blocks/phase_gen/tb_phase_gen.sp` | PH1 width in both modes, CLKC delay and energy | 46 s (94 s on 2026-12-25) |
+| bench | purpose | runs in CI | run time |
+|---|---|---|---|
+| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 12.1 to 14.9 min |
+| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s; also `make convert` | 3 corners, 3 more in a fault | 1.5 to 2.1 min |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | fast | 1.1 min |
+| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 3 corners | 6.8 to 8.5 min |
+| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | tt, 1 more in a fault | 12.0 min |
+| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | fast | 20 s |
+| `benches/dac_weights.sp` | bit weights and TOP parasitic of the extracted half array, from an AC run | 3 corners | 2 s |
+| `benches/dac_driver.sp` | the extracted driver's MSB-plate step up and down through VCM at 250 kS/s | 3 corners | 10 s |
+| `layout/dac_core.tcl` | draws cdac and bp_driver in Magic and measures LU.b and wide-line spaces | `make layout` | 1 s |
+| `blocks/sampler/tb_sampler_track.sp` | on-resistance over the input range, settling, injection, sine tracking | by hand | 1.7 min |
+| `blocks/sampler/tb_sampler_hold.sp` | one plate's drift, input held and swung | by hand | 2 s |
+| `blocks/comparator/tb_comparator.sp` | decision time at three common modes, output latch, energy, kickback | by hand | 2.2 min |
+| `blocks/bp_driver/tb_bp_driver.sp` | two-step settling of the MSB plate and its VREF and VCM charge | by hand | 11 s |
+| `blocks/phase_gen/tb_phase_gen.sp` | PH1 width in both modes, CLKC delay and energy | by hand | 46 s |
+
+The block benches were run once more at four corner crossings (slow and cold, fast and hot at 1.08 V, and the
+passives against the transistors both ways); the table and the misses are in the note on corner crossings.
+
+## Planted faults
+
+| fault | slip | aimed at | result in CI |
+|---|---|---|---|
+| `n_driver_on_p_level` | the n-side C7 driver on the p-side level | `convert_error` | 170 LSB at every corner, caught |
+| `comparator_tail_to_vdd` | the preamplifier tail pulled to VDD in reset | `power_16k` | 20.5 uW, caught |
+| `cdac_c8_unit_on_c7` | one C8 unit of the layout on the C7 bus | `cdac_weight` | 1.0 unit at every corner, caught |
 
 ## Repository
 
@@ -116,8 +156,8 @@ planted faults.
 |---|---|
 | `blocks/` | one folder a block: schematic or netlist, block testbench |
 | `rtl/` | controller, cosimulation wrapper and its build script |
-| `benches/` | converter testbenches judged by `signoff` |
+| `benches/` | converter testbenches and the drawn core's benches, judged by `signoff` |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | structural tests, the controller's reset test, planted faults |
-| `tools/` | `sim.tcl`, which runs one deck at one corner by hand |
+| `layout/` | the Magic script of the drawn core and the script of its picture |
 | `doc/` | design review table and notes on each design failure met |

@@ -32,6 +32,7 @@ narrow. A 126 by 55 um array has 360 um of outline alone.
 | attempt | TOP to VSS |
 |---|---|
 | strips a column and a TopMetal2 bar (as drawn) | 24.6 fF |
+| the same with a TopMetal1 spine over the last row in place of the TopMetal2 bar | 23.0 fF |
 | five TopMetal1 blocks under 30 um wide (Slt.c), bridged over the last row, no TopMetal2 | 22.1 fF, and 0.21 units of weight error from the tracks now under TOP |
 | seven columns as plain shapes: strips, one sheet, sheet over 0.24 um plate gaps, Metal4 under the gaps | 6.8, 7.0, 6.1, 5.6 fF |
 | the whole array as one sheet with a 5 um Metal5 ring around it (plain shapes) | 10.7 fF to the substrate and 10.0 fF to the ring |
@@ -39,7 +40,7 @@ narrow. A 126 by 55 um array has 360 um of outline alone.
 No TOP routing over this array gets near 1.5 fF in Magic's model. Interleaving TopMetal1 strips on the
 bottom-plate nets between the TOP strips would take the fringe, but the 1.64 um width and space of TopMetal1
 double the column pitch, and strips of 1.64 um took little of it in a trial (7.0 against 8.2 fF for four
-columns). The row `cdac_top_parasitic` stays missed at 24.6 fF and listed.
+columns). The row `cdac_top_parasitic` stays missed at 24.6 fF and listed, after these three attempts.
 
 ## Fix
 

@@ -41,3 +41,20 @@ the charge back, which is where VCM's net charge came from. On a move up VREF pa
   junctions, which the model leaves out.
 
 The power bench keeps printing both charges (`vref_charge_cu` and `vcm_charge_cu`).
+
+## On the extracted core
+
+With the trim units added the same split gives 486 and 6 on schematic cells, 489 and 6 with the extracted
+driver, and 662 and 8 with the extracted driver and half array. The power bench on the extracted core reads
+668 Cu*VREF and a net 9 (hand run `signoff sim signoff/kosar.toml power --corner tt --samples 0`, 2.93 uW at
+250 kS/s, within the 5 uW row). The array's wiring is what adds the 172: it puts 4.6% more capacitance on
+every unit, 300 fF between bottom plates of different bits (78 fF between C8 and C7, 20 to 25 fF between
+neighbours in the two mixed columns, where a C1 plate of 13 fF meets 20 fF to C2), and 150 fF from the bottom
+plates to the substrate. A driver holding its plate against a neighbour that moves draws that charge too. We
+have not split it further; wider gaps between plates of different bits are the way to win it back.
+
+At the slow corner the VCM step of a move down does not finish within PH1: on the MSB plate, with the
+extracted driver and the array's bus load, the plate is still 131 mV above VCM when PH1 ends, so VCM takes back
+337 fC of the 464 fC it gave on the way up and ground takes the rest (`signoff sim signoff/dac.toml driver
+--corner slow`). The transmission gate to VCM has little overdrive at 1.08 V and -40 C. It costs energy only:
+the final step still settles 18 ns after PH1, against 80 ns.
