@@ -118,20 +118,20 @@ samples, in `build/sim/`. `make layout` draws the half array and the driver into
 Converter benches and the drawn core's benches are in `benches/` and are run by `signoff` at each corner;
 block benches sit beside their schematics and are run by hand at the corner written in them. Converter bench
 times are wall-clock from the CI run of 2026-12-25, with up to eight runs sharing eight cores; block bench
-times are hand runs on one thread, as timed on 2026-12-24. The whole of `.ci/run` took 37 minutes: 1 minute for the drawn core
-(DRC, LVS, extraction, its rows and its fault), 24 minutes for the converter's benches and 12 for its two
-planted faults. The sweep deck is still over the ten minutes asked of a transistor run (`signoff/pending`).
+times are hand runs on one thread, as timed on 2026-12-24. The whole of `.ci/run` took 33 minutes: under a
+minute for the drawn core (DRC, LVS, extraction, its rows and its fault), 22 minutes for the converter's
+benches and 11 for its two planted faults. The sweep deck is still over the ten minutes asked of a transistor run (`signoff/pending`).
 
 | bench | purpose | runs in CI | run time |
 |---|---|---|---|
-| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 12.1 to 14.9 min |
-| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s; also `make convert` | 3 corners, 3 more in a fault | 1.5 to 2.1 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | fast | 1.1 min |
-| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 3 corners | 6.8 to 8.5 min |
-| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | tt, 1 more in a fault | 12.0 min |
-| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | fast | 20 s |
-| `benches/dac_weights.sp` | bit weights and TOP parasitic of the extracted half array, from an AC run | 3 corners | 2 s |
-| `benches/dac_driver.sp` | the extracted driver's MSB-plate step up and down through VCM at 250 kS/s | 3 corners | 10 s |
+| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 11.2 to 13.8 min |
+| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s; also `make convert` | 3 corners, 3 more in a fault | 1.4 to 1.8 min |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | fast | 55 s |
+| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 3 corners | 6.1 to 7.5 min |
+| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | tt, 1 more in a fault | 10.7 min |
+| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | fast | 19 s |
+| `benches/dac_weights.sp` | bit weights and TOP parasitic of the extracted half array, from an AC run | 3 corners | 1 s |
+| `benches/dac_driver.sp` | the extracted driver's MSB-plate step up and down through VCM at 250 kS/s | 3 corners | 8 to 9 s |
 | `layout/dac_core.tcl` | draws cdac and bp_driver in Magic and measures LU.b and wide-line spaces | `make layout` | 1 s |
 | `blocks/sampler/tb_sampler_track.sp` | on-resistance over the input range, settling, injection, sine tracking | by hand | 1.7 min |
 | `blocks/sampler/tb_sampler_hold.sp` | one plate's drift, input held and swung | by hand | 2 s |
