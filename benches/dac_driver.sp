@@ -39,11 +39,11 @@ xdut lvl mid ph1 out vref vcm vdd 0 bp_driver
 
 * LOAD
 * C8 against the rest of the array on the top plate. The extracted half array puts 77 fF from the C8 bus
-* and plates to the substrate and 80 fF to the plates of other bits, which their drivers hold; the wire
+* and plates to the substrate and 139 fF to the plates of other bits, which their drivers hold; the wire
 * from the driver to the array edge is the 3 fF estimated in kosar_core.
 xc8 top out cap_cmim w=32.4u l=32.4u
 xcrest top 0 cap_cmim w=32.4u l=32.4u
-xwplate out 0 cparasitic c=157f
+xwplate out 0 cparasitic c=216f
 xwout out 0 cparasitic c=3f
 
 * The top plate is held only by capacitors; 1 Gohm to VCM gives the operating point a DC path

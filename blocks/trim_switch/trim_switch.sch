@@ -15,7 +15,7 @@ C {ipin.sym} -200 -320 0 0 {name=p9 lab=JOINB}
 C {iopin.sym} -100 -500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -100 -470 0 0 {name=p7 lab=VSS}
 T {TRACK: the trim plate follows the input while SMP is high} 0 -360 0 0 0.3 0.3 {}
-T {1u: 13 fF of plate settles in a few ns at the slow corner, and the plate charge is set by the bus afterwards} 0 -120 0 0 0.2 0.2 {}
+T {1u: the plate is 13 fF with the whole 1.5 us sampling phase to follow the input; once joined, the bus sets its charge} 0 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

@@ -23,7 +23,9 @@ error of the 25 fF that the extracted array puts between TOP and the substrate.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone, 2026-12-25 (`signoff run` on both configurations).
+The figures below come from `.ci/run` on a clean clone, 2026-12-25 (`signoff run` on both configurations),
+except the driver row, which comes from `signoff run signoff/dac.toml` after its bench load was set to the
+extracted array's C8 bus.
 The half array and the driver are simulated from their Magic extraction (capacitance only); the sampler,
 comparator, phase_gen, trim switches and kit cells are xschem or kit netlists with junction areas, and the
 wiring between blocks is an estimated load. The model rows are not built yet.
@@ -42,7 +44,7 @@ wiring between blocks is an estimated load. The model rows are not built yet.
 | power-down current (stretch): VDD, VREF and VCM | 10 nA | | | 582 (559, 13, 10) | extracted core | missed, stretch |
 | half array: worst weight error, share of the total times 512 (own row) | 0.1 unit | 0.019 | 0.017 | 0.021 | extracted array | met |
 | half array: TOP to VSS (own row) | 1.5 fF | 24.6 | 24.6 | 24.6 | extracted array | missed, pending |
-| driver: MSB plate within 1/4 LSB after PH1, 250 kS/s (own row) | 80 ns | 13.9 | 18.4 | 10.2 | extracted driver | met |
+| driver: MSB plate within 1/4 LSB after PH1, 250 kS/s (own row) | 80 ns | 14.7 | 19.6 | 10.8 | extracted driver | met |
 | DNL, INL, SNDR, model agreement | | | | | | model not built |
 
 The hold row is met with the input held at the sampled end (0.41 LSB) and missed only when the input swings
@@ -56,9 +58,9 @@ gain error put the sweep's ends 3 LSB out. The trim units take that gain out, an
 codes at typical (note on the top-plate parasitic of the drawn half array).
 
 The power bench prints the charge of one conversion at code 683 and 250 kS/s: VREF supplies 668 Cu*VREF and
-VCM a net 9.0. On schematic cells the same conversion draws 486 from VREF, against 476 from a charge model of
-the two-step sequence (966 in one step), and the extracted array's wiring adds the rest (note on switching
-charge).
+VCM a net 9.0. In hand runs of one frame on schematic cells the same conversion draws 486 from VREF, against
+476 from a charge model of the two-step sequence (966 in one step), and the extracted array's wiring adds the
+rest (note on switching charge).
 
 The layout of the half array, from `make plots`:
 

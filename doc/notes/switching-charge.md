@@ -54,7 +54,7 @@ plates to the substrate. A driver holding its plate against a neighbour that mov
 have not split it further; wider gaps between plates of different bits are the way to win it back.
 
 At the slow corner the VCM step of a move down does not finish within PH1: on the MSB plate, with the
-extracted driver and the array's bus load, the plate is still 131 mV above VCM when PH1 ends, so VCM takes back
-337 fC of the 464 fC it gave on the way up and ground takes the rest (`signoff sim signoff/dac.toml driver
---corner slow`). The transmission gate to VCM has little overdrive at 1.08 V and -40 C. It costs energy only:
-the final step still settles 18 ns after PH1, against 80 ns.
+extracted driver and the array's bus load, the plate is still 137 mV above VCM when PH1 ends, so VCM takes back
+351 fC of the 491 fC it gave on the way up and ground takes the rest (`signoff run signoff/dac.toml`, driver
+bench at the slow corner). The transmission gate to VCM has little overdrive at 1.08 V and -40 C. It costs
+energy only: the final step still settles 19.6 ns after PH1, against 80 ns.
