@@ -46,8 +46,11 @@ build/layout/cdac.gds build/layout/bp_driver.gds &: layout/dac_core.tcl
 	    || { cat dac_core.log; exit 1; }
 	grep -E 'LU.b|space|M[0-9n]\.|TM2|cdac|bp_driver' build/layout/dac_core.log
 
-# Datasheet picture of the half array, from the built layout.
+# Datasheet pictures: the half array from the built layout; DNL, INL, the spectrum and the routed
+# controller from the last sign-off run of signoff/kosar.toml (python3 with numpy and matplotlib).
+SPEC ?= build/signoff/kosar/spec
 plots: doc/cdac_layout.png
+	python3 doc/plot_datasheet.py $(SPEC) doc
 doc/cdac_layout.png: build/layout/cdac.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/cdac.gds $@
 
@@ -75,6 +78,7 @@ convert: all
 # TESTS
 test: all
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests/metrics -v
 	signoff run signoff/dac.toml
 	signoff run signoff/kosar.toml
 

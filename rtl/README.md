@@ -99,12 +99,17 @@ The wrapper file ends in .v because vlnggen names the shared object after the fi
 | command | result |
 |---|---|
 | `rtl/build_cosim.tcl build/ctrl` | build/ctrl/kosar_ctrl_cosim.so for d_cosim |
-| `tests/ctrl/reset_test.tcl` | one line, `unknown_outputs = N` |
+| `tests/ctrl/ctrl_test.tcl` | `unknown_outputs = N` from the reset test and `failures = N` from the self-checking bench |
 | `ngspice -b tb_kosar_ctrl_cosim.sp`, with $ROOT replaced by the project root | code_1, code_2, smp_low, done_high, en_to_done, frame |
 
 The build script runs `ngspice vlnggen` inside the output folder. The ngspice shim reads output bits with a
 32-bit shift, which loses bits 32 and 33 of ctrl_out, so the script copies the shim into the output folder,
 widens the shift and puts the copy first on the ngspice source path.
+
+The self-checking bench runs the controller inside kosar_model at design values, where a code-centre input
+gives its ideal code exactly, and allows 1 LSB. It covers every code at 250 kS/s and a set at 16 kS/s, the
+frame and DONE timing, EN falling mid-frame and during DONE, and SPEED changes in cycles 2, 8, 13 and 14.
+Every failed check up to the 30th is printed on stderr, and the run takes about 3 s.
 
 The smoke deck releases EN at 1 us with a 4 MHz clock and SPEED high, and its comparator pattern alternates the
 decision every cycle.
