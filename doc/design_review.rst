@@ -5,8 +5,8 @@ The plan was read by reviewers who had no part in it, with the specification, th
 in hand. Each finding below has a failing case worked through by hand, its severity, the fix that is now in the
 design (or the reason for none), and the test or run that covers it. A second reading of the plan added cases
 R1 to R4, and the drawn core added findings 12 to 14. Cases R5 and R6 were found in our own runs, on the
-extracted array and while splitting the switching charge. The gain trim of R5 changes the architecture and has
-not yet been through an independent reading. Where a covering run does not exist yet, the row says so and the
+extracted array and while splitting the switching charge, and R7 while building the model. The gain trim of R5
+changes the architecture and has not yet been through an independent reading. Where a covering run does not exist yet, the row says so and the
 item stands in ``signoff/pending``.
 
 .. list-table::
@@ -24,15 +24,18 @@ item stands in ``signoff/pending``.
      - High
      - The one-unit CD rests at VCM and moves by one LSB for the tenth comparison. The controller sets it
        from VCM to VREF on the p side and to ground on the n side after the ninth decision.
-     - ``sweep`` (odd and even code centres), ``dnl`` row (pending, model)
+     - ``sweep`` (odd and even code centres); ``dnl`` row (model, 10 seeds a corner, 0.36 LSB worst, no missing
+       code); the controller's self-checking bench converts every code centre at 250 kS/s, 513 and 967 among
+       them, and a set at 16 kS/s, with 0 failures (CI run of 2026-12-25)
    * - 2
      - A plain stacked transmission gate at the slow corner sits near threshold around 0.5 V input. Its
        on-resistance spread gives HD3 near -33 dBc and an SNDR near 33 dB.
      - High
      - The NMOS gates of both stacked transmission gates are bootstrapped from a kit capacitor (case R2).
-     - ``sndr`` row (pending, model). The sampler's tracking bench gives an on-resistance spread times CT of
-       1.7, 4.0 and 2.0 ns at tt, slow and fast, and 72, 66 and 75 dB for a full-scale 124 kHz sine
-       (schematic, block bench)
+     - ``sndr`` row (model carrying the sampler's on-resistance measured over the input range at each corner):
+       59.58, 60.09 and 58.95 dB at tt, slow and fast, CI run of 2026-12-25. The sampler's tracking bench gives
+       an on-resistance spread times CT of 1.7, 4.0 and 2.0 ns and 72, 66 and 75 dB for a full-scale 124 kHz
+       sine (schematic, block bench)
    * - 3
      - A sampler wide enough for the distortion budget puts over 20 fF on the top plate and 45 to 56 fC of
        signal-dependent charge on it.
@@ -73,7 +76,9 @@ item stands in ``signoff/pending``.
      - D held its last code through reset, so its ten bits were unknown until the first conversion.
      - Medium
      - EN low clears D and DONE.
-     - ``ctrl_reset`` row (Icarus reset test)
+     - ``ctrl_reset`` row (Icarus reset test, 0 unknown outputs); the self-checking bench also checks that D
+       is 0 and DONE low 0.1 ns after EN falls, in mid-frame at both rates and while DONE is high (0 failures,
+       CI run of 2026-12-25)
    * - 9
      - CLKC low turned the preamplifier tail off and its common source floated.
      - Low
@@ -90,6 +95,22 @@ item stands in ``signoff/pending``.
      - 0.5 LSB of rounding is in the budget (1.95 of 2 LSB); the offset removed is the mean error of the six
        points.
      - ``sweep``
+   * - 11
+     - The model's planted fault would not be caught: the preamplifier's integration capacitors at a tenth
+       leave about 2 fF of device capacitance on the node, so the noise rises only about 2.3 times and the
+       SNDR may stay above 55 dB.
+     - Medium
+     - The model's circuit fault is a sampler slip with a larger effect, the bootstrap capacitor's bottom
+       plate on VSS, and its crossing was shown from measured figures before the entry was made.
+     - Planted fault ``sampler_boost_cap_to_vss`` aimed at ``sndr``: on-resistance 117 kohm at tt and 146
+       kohm at slow against 3.5 and 4.7 kohm, SNDR 42.5 and 46.9 dB against 59.6 and 60.1 dB (hand runs of
+       the dynamic bench in a patched copy, 2026-12-25)
+   * - 15
+     - Ten mismatch seeds ran only at typical, so a seed that misses only at 85 C would pass.
+     - Medium
+     - The locked ``dnl`` and ``inl`` rows list tt, slow and fast, so ten seeds run at each.
+     - ``dnl`` and ``inl`` rows: 30 runs, worst 0.31, 0.31 and 0.36 LSB of DNL and 0.25, 0.25 and 0.28 LSB
+       of INL at tt, slow and fast (model, CI run of 2026-12-25)
    * - R1
      - The hold bench put no voltage across the open switch. In a 16 kS/s conversion at the fast corner, the
        n side has VGS = 0 and VDS = 0.45 V for up to 39 us, and 1 nA moves 3.2 pF by 7 LSB.
@@ -104,15 +125,19 @@ item stands in ``signoff/pending``.
      - High
      - Bootstrapped NMOS gates in both stacked transmission gates, sized at the slow corner before the
        sampler's ports were fixed (IN TOP SMP SMPB VDD VSS, unchanged).
-     - Sampler tracking bench at each corner (66 dB sine tracking at slow, schematic); ``sndr`` row
-       (pending, model)
+     - Sampler tracking bench at each corner (66 dB sine tracking at slow, schematic); ``sndr`` row (model,
+       60.09 dB at slow); the planted fault ``sampler_boost_cap_to_vss`` puts the bootstrap capacitor on VSS,
+       which the model reads as 117 kohm of on-resistance, and the row catches it (42.5 dB at tt and 46.9 dB
+       at slow in hand runs before the entry was made)
    * - R3
      - DNL and INL judged on schematic capacitors would pass an extracted array whose C7 is off by half a
        unit of routing capacitance.
      - High
      - The model will read C8..C0, CD and the top-plate parasitic from the extracted half array of the same
        CI run.
-     - ``dnl`` and ``inl`` rows, pending until the drawn array and the model exist
+     - ``dnl`` and ``inl`` rows: each run extracts the half array, instantiates it twice and reads both sides'
+       weights, trim units and top-plate parasitic from an AC run at its corner and mismatch seed (0.36 and
+       0.28 LSB worst over 30 runs, CI run of 2026-12-25)
    * - R4
      - SPEED and the clock raised together in cycle 5 left PH1 long at the fast clock, so C7 sat at VCM at the
        comparison and DONE marked a code 128 LSB off.
@@ -121,7 +146,10 @@ item stands in ``signoff/pending``.
        sampling phase. DONE at f_14 also needs the first synchroniser stage to agree. A change inside the
        last clock cycle of a frame is still seen only at the next frame, which it abandons.
      - ``power`` (rate raised with the clock in cycle 5 of a frame, ``switch_error_lsb``, 0 at typical,
-       schematic); the controller's self-checking bench is not built yet
+       schematic); the controller's self-checking bench changes SPEED with the clock in cycles 2, 8, 13 and
+       14 and checks that no DONE comes, SPD follows after the synchroniser and the next frame tracks for six
+       cycles with the right code (0 failures); the planted logic fault ``late_abandon_at_cycle_13`` (the late
+       abandon one edge early) is caught by it
    * - 12
      - The dummy ring's VSS top plates face TOP 1.8 to 3.4 um away and would add 6 to 11 fF of top-plate
        parasitic.
@@ -143,7 +171,8 @@ item stands in ``signoff/pending``.
      - Medium
      - Faults are aimed at short rows: ``n_driver_on_p_level`` at the one-conversion row ``convert_error``
        at every corner, the comparator fault at ``power_16k`` as before.
-     - The CI time of the clean-clone run, printed in the README
+     - The CI time of the clean-clone run, printed in the README. The model's 33 runs take about a minute
+       each, and its circuit fault is aimed at ``sndr`` (three dynamic runs), never at a sweep
    * - R5
      - The extracted half array has 24.6 fF from TOP to the substrate, against 1.5 fF in the budget. With
        2.5 fF of sampler and comparator and 1 fF of wiring, the gain error put the sweep's end points 3 LSB
@@ -163,4 +192,13 @@ item stands in ``signoff/pending``.
      - High
      - The buffered nets carry a ``_buf`` suffix.
      - ``tests/run.tcl`` fails on two names in ``kosar_core`` or ``kosar_adc`` that differ only in case
-
+   * - R7
+     - The model first charged the return to the sampling state twice: at SMP's rise it moved the plates due
+       for VCM straight to their new rail, then through VCM again with PH1. It drew 890 Cu*VREF at code 683
+       against 476 from the charge model of the same sequence.
+     - Medium
+     - SMP edges move only the trim plates; other plates move at PH1 edges alone, and every plate is checked
+       at the end of each PH1 while sampling, which also sets the sampling state after power-up.
+     - The agreement bench prints the model's charge at code 683 beside the power bench's: 483 Cu*VREF and no
+       net VCM charge from the model, 668 and 9.0 from the transistors on the extracted array (CI run of
+       2026-12-25); note on the model benches

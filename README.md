@@ -23,29 +23,34 @@ error of the 25 fF that the extracted array puts between TOP and the substrate.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone, 2026-12-25 (`signoff run` on both configurations),
-except the driver row, which comes from `signoff run signoff/dac.toml` after its bench load was set to the
-extracted array's C8 bus.
-The half array and the driver are simulated from their Magic extraction (capacitance only); the sampler,
-comparator, phase_gen, trim switches and kit cells are xschem or kit netlists with junction areas, and the
-wiring between blocks is an estimated load. The model rows are not built yet.
+The full table, with power by supply, offset, the DNL and INL plots, the spectrum and both layouts, is in the
+datasheet (`doc/datasheet.md`). The figures below come from `.ci/run` on a clean clone of commit a6c7f26,
+2026-12-25 (`signoff run` on both configurations). Transistor rows simulate the half array and the driver from
+their Magic extraction (capacitance only) and the other blocks from their schematics with junction areas and
+estimated wire loads. Model rows come from `kosar_model`, whose parameters each run takes from block
+simulations at its own corner and seed; their comparator noise is an estimate from .noise.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| DC sweep, worst residual after the mean offset, 250 kS/s | 2 LSB | 0 | 0 | 0.83 | extracted core | met |
-| the same sweep on 5 mismatch seeds | 2 LSB | 0 to 0.83 | | | extracted core | met |
-| one conversion of +0.3 V against code 682 (own row) | 2 LSB | 1 | 0 | 1 | extracted core | met |
-| untrimmed offset (printed), no mismatch | | 0.0 LSB | 0.0 LSB | -0.17 LSB | extracted core | |
-| untrimmed offset (printed), 5 mismatch seeds | | -2.0 to +7.0 LSB | | | extracted core | |
-| hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 3.41 | extracted core | missed, pending |
-| first conversion after EN against the third, 16 kS/s | 2 LSB | 0 | 0 | 0 | extracted core | met |
-| power at 250 kS/s, VDD, VREF and VCM | 5 uW | 2.93 | | | extracted core | met |
-| power at 16 kS/s | 0.5 uW | 0.253 | | | extracted core | met |
-| power-down current (stretch): VDD, VREF and VCM | 10 nA | | | 582 (559, 13, 10) | extracted core | missed, stretch |
+| DC sweep, worst residual after the mean offset, 250 kS/s | 2 LSB | 0 | 0 | 0.83 | transistors | met |
+| the same sweep on 5 mismatch seeds | 2 LSB | 0 to 0.83 | | | transistors | met |
+| one conversion of +0.3 V against code 682 (own row) | 2 LSB | 1 | 0 | 1 | transistors | met |
+| hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 3.41 | transistors | missed, pending |
+| first conversion after EN against the third, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors | met |
+| power at 250 kS/s, VDD, VREF and VCM | 5 uW | 2.93 | | | transistors | met |
+| power at 16 kS/s | 0.5 uW | 0.253 | | | transistors | met |
+| power-down current (stretch): VDD, VREF and VCM | 10 nA | | | 582 (559, 13, 10) | transistors | missed, stretch |
+| DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.31 | 0.31 | 0.36 | model | met |
+| INL, 10 mismatch seeds a corner | 1 LSB | 0.25 | 0.25 | 0.28 | model | met |
+| SNDR, 123.96 kHz at 250 kS/s, 4096 samples | 55 dB | 59.58 | 60.09 | 58.95 | model | met |
+| SNDR (stretch) | 57 dB | 59.58 | 60.09 | 58.95 | model | met |
+| model against transistors at the sweep's six points | 1 LSB | 0 | | | model, transistors | met |
+| controller bench failures; outputs unknown after reset | 0; 0 | 0; 0 | | | Icarus | met |
+| controller routing violations | 0 | 0 | | | OpenROAD | met |
+| controller worst slack, slow and fast Liberty, 5% derate | 0 ns | 0.314 (slow), 0.103 (fast) | | | OpenROAD | met |
 | half array: worst weight error, share of the total times 512 (own row) | 0.1 unit | 0.019 | 0.017 | 0.021 | extracted array | met |
 | half array: TOP to VSS (own row) | 1.5 fF | 24.6 | 24.6 | 24.6 | extracted array | missed, pending |
 | driver: MSB plate within 1/4 LSB after PH1, 250 kS/s (own row) | 80 ns | 14.7 | 19.6 | 10.8 | extracted driver | met |
-| DNL, INL, SNDR, model agreement | | | | | | model not built |
 
 The hold row is met with the input held at the sampled end (0.41 LSB) and missed only when the input swings
 to the other end during the hold; the cause and three attempts are in the note on sampler hold leakage. Part
@@ -58,34 +63,34 @@ gain error put the sweep's ends 3 LSB out. The trim units take that gain out, an
 codes at typical (note on the top-plate parasitic of the drawn half array).
 
 The power bench prints the charge of one conversion at code 683 and 250 kS/s: VREF supplies 668 Cu*VREF and
-VCM a net 9.0. In hand runs of one frame on schematic cells the same conversion draws 486 from VREF, against
-476 from a charge model of the two-step sequence (966 in one step), and the extracted array's wiring adds the
-rest (note on switching charge).
-
-The layout of the half array, from `make plots`:
-
-![half array](doc/cdac_layout.png)
+VCM a net 9.0. The model, on the same run's extracted weights, draws 483 and none from VCM at that code; the
+extracted array's wiring between plates adds the rest (note on switching charge).
 
 ## Sign-off
 
 `signoff` is a tool the project needs: it judges the benches against the locked limits in
 `signoff/kosar.limits.toml` and the drawn core (DRC, LVS, extraction and its own rows) against
 `signoff/dac.toml`. Only a last line of SIGNOFF PASS is signed off. Today both runs end SIGNOFF OPEN, because
-the items in `signoff/pending` are open; each has its reason there.
+the items in `signoff/pending` are open; each has its reason there. Every row and part of the specification is
+built; what stays open are misses, each with its best figure.
 
 ## Getting started
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Verilator, Icarus, Magic,
-netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path):
+netgen, KLayout, OpenROAD with its flow scripts, Python with numpy, the IHP SG13G2 kit under `$PDK_ROOT` and
+`signoff` on the path):
 
 | command | what it does |
 |---|---|
 | `make convert` | builds the netlists, the layout and the controller, then converts +0.3 V differential at typical (ideal code 682) through `signoff sim` |
-| `bash .ci/run` | installs missing packages, builds everything from source, runs `tests/run.tcl`, then `signoff run` on `signoff/dac.toml` and `signoff/kosar.toml` |
+| `bash .ci/run` | installs missing packages (numpy for the metrics script), builds everything from source, runs `tests/run.tcl` and the metrics script's tests, then `signoff run` on `signoff/dac.toml` and `signoff/kosar.toml` |
 
 `make sim BENCH=sweep CORNER=slow` runs one bench at one corner through `signoff sim`, without its mismatch
-samples, in `build/sim/`. `make layout` draws the half array and the driver into `build/layout/`, and
-`make plots` renders `doc/cdac_layout.png` from it.
+samples, in `build/sim/`. `make layout` draws the half array and the driver into `build/layout/`. `make plots`
+renders `doc/cdac_layout.png` from it, and the datasheet's DNL, INL, spectrum and controller pictures from the
+last `signoff run` of `signoff/kosar.toml` (`SPEC=` names another run's spec folder); it needs matplotlib
+(`python3 -m pip install matplotlib`), which nothing else uses. The OpenROAD flow scripts are found through
+`$FLOW_HOME` (`/opt/orfs/flow` when unset).
 
 ## Ports of kosar_adc
 
@@ -114,24 +119,31 @@ samples, in `build/sim/`. `make layout` draws the half array and the driver into
 | kosar_core | `blocks/kosar_core/kosar_core.spice` | both samplers and arrays, 20 drivers, four trim switches, comparator, phase_gen, wire loads between blocks, output buffers (LVL through a delay gate) |
 | kosar_ctrl | `rtl/kosar_ctrl.sv` | frame, sequence, reset and SPEED rules; outputs registered on the falling edge |
 | kosar_adc | `blocks/kosar_adc/kosar_adc.spice` | kosar_core and kosar_ctrl through d_cosim and Verilator |
+| kosar_model | `model/kosar_model.sv` | real-number model around kosar_ctrl: sampled charge on CT plus Cp, both arrays' weights and trim units, two-step plate moves with their VREF and VCM charge, sampler Ron(V), kT/C, comparator offset and noise |
 
 ## Testbenches
 
 Converter benches and the drawn core's benches are in `benches/` and are run by `signoff` at each corner;
 block benches sit beside their schematics and are run by hand at the corner written in them. Converter bench
-times are wall-clock from the CI run of 2026-12-25, with up to eight runs sharing eight cores; block bench
-times are hand runs on one thread, as timed on 2026-12-24. The whole of `.ci/run` took 33 minutes: under a
-minute for the drawn core (DRC, LVS, extraction, its rows and its fault), 22 minutes for the converter's
-benches and 11 for its two planted faults. The sweep deck is still over the ten minutes asked of a transistor run (`signoff/pending`).
+times are wall-clock from the CI run of 2026-12-25 on commit a6c7f26, with up to eight runs sharing eight cores;
+block bench times are hand runs on one thread, as timed on 2026-12-24. The whole of `.ci/run` took 59 minutes,
+against the 30 minutes it aims at: about a minute for the drawn core, 44 minutes for the converter's benches
+(the sweeps run side by side first, and the agreement bench's own sweep comes after them) and 14 for its four
+planted faults. The sweep deck is over the ten minutes asked of a transistor run (`signoff/pending`).
 
 | bench | purpose | runs in CI | run time |
 |---|---|---|---|
-| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 11.2 to 13.8 min |
-| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s; also `make convert` | 3 corners, 3 more in a fault | 1.4 to 1.8 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | fast | 55 s |
-| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 3 corners | 6.1 to 7.5 min |
-| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | tt, 1 more in a fault | 10.7 min |
-| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | fast | 19 s |
+| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 15.8 to 20.5 min |
+| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s; also `make convert` | 3 corners, 3 more in a fault | 1.9 to 2.4 min |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, input held and swung at both ends | fast | 82 s |
+| `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the third | 3 corners | 8.7 to 10.9 min |
+| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5 | tt, 1 more in a fault | 14.9 min |
+| `benches/powerdown.sp` | supply, VREF and VCM current with EN low, from a transient | fast | 37 s |
+| `benches/model.tcl linearity` | array, comparator and sampler at the run's corner and seed, then an 18432-conversion ramp through the model; DNL and INL | 3 corners, 10 seeds each | 1.5 to 2.4 min |
+| `benches/model.tcl dynamic` | the same block runs, then a 4096-sample sine at 123.96 kHz through the model; SNDR | 3 corners, 3 more in a fault | 1.2 to 1.3 min |
+| `benches/model.tcl agreement` | the same block runs, the transistor sweep, and the model at the sweep's six inputs | tt | 14.9 min |
+| `tests/ctrl/ctrl_test.tcl` | the controller's reset test and self-checking bench around the model, in Icarus | once, 1 more in a fault | 3 s |
+| `flow/run_flow.tcl` | kosar_ctrl through the stock OpenROAD flow, timed at the slow and fast Liberty corners | once | 1.5 min |
 | `benches/dac_weights.sp` | bit weights and TOP parasitic of the extracted half array, from an AC run | 3 corners | 1 s |
 | `benches/dac_driver.sp` | the extracted driver's MSB-plate step up and down through VCM at 250 kS/s | 3 corners | 8 to 9 s |
 | `layout/dac_core.tcl` | draws cdac and bp_driver in Magic and measures LU.b and wide-line spaces | `make layout` | 1 s |
@@ -151,6 +163,8 @@ passives against the transistors both ways); the table and the misses are in the
 | `n_driver_on_p_level` | the n-side C7 driver on the p-side level | `convert_error` | 170 LSB at every corner, caught |
 | `comparator_tail_to_vdd` | the preamplifier tail pulled to VDD in reset | `power_16k` | 20.5 uW, caught |
 | `cdac_c8_unit_on_c7` | one C8 unit of the layout on the C7 bus | `cdac_weight` | 1.0 unit at every corner, caught |
+| `sampler_boost_cap_to_vss` | the sampler's bootstrap capacitor on VSS in place of its switched plate | `sndr` (model) | caught; 42.5 dB at tt and 46.9 dB at slow in hand runs before the entry |
+| `late_abandon_at_cycle_13` | the controller's late abandon compares the SPEED stage one edge early | `ctrl_bench` | caught |
 
 ## Repository
 
@@ -159,7 +173,9 @@ passives against the transistors both ways); the table and the misses are in the
 | `blocks/` | one folder a block: schematic or netlist, block testbench |
 | `rtl/` | controller, cosimulation wrapper and its build script |
 | `benches/` | converter testbenches and the drawn core's benches, judged by `signoff` |
+| `model/` | the real-number model around the controller, its run bench, and the SNDR, DNL and INL script |
+| `flow/` | the OpenROAD script and design configuration of the controller |
 | `signoff/` | configuration, locked limits, pending list |
-| `tests/` | structural tests, the controller's reset test, planted faults |
+| `tests/` | structural tests, the metrics script's tests and cases, the controller's reset test and self-checking bench, planted faults |
 | `layout/` | the Magic script of the drawn core and the script of its picture |
-| `doc/` | design review table and notes on each design failure met |
+| `doc/` | datasheet and its plot script, design review table, and notes on each design failure met |

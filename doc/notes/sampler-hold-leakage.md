@@ -37,3 +37,14 @@ driven to the held plate voltage within a millivolt, which needs an amplifier ru
 A gate below VSS forward-biases the n+ junctions of the device that drives it, so the pumped level must stay
 within about 0.3 V of VSS. Neither is designed yet, and the row stays pending with its figure. The held cases
 meet the row.
+
+## Where the fourth way stands
+
+Every other row and part of the specification is built (CI run of 2026-12-25 on commit a6c7f26), and the
+pumped off-level is still not designed. A small negative level would do: with a subthreshold swing near 90 mV
+a decade at 85 C (our estimate from the textbook slope factor, not simulated), 0.1 V below VSS cuts the leak
+about twelvefold, where fourfold is needed. The difficulty is the holder. The gate is pulled to VSS in hold by
+an NMOS stack, and an NMOS whose source is pumped 0.1 V below its grounded gate conducts and would pull the
+level back, so the pump needs its own switched rail (a cross-coupled NMOS pair, as in negative
+charge pumps) that releases before the pump fires and keeps its charge for 62.5 us. That is a new block with
+its own timing, and it was not started this session.
