@@ -117,9 +117,11 @@ item stands in ``signoff/pending``.
      - High
      - ``hold.drift_lsb`` is the worst of four cases: each end of full scale, with the input held at the
        sampled end and swung to the other end (0.9 V across the switch, more than a conversion puts there).
-     - ``hold`` at the fast corner: missed, 3.81 LSB in the swung case (schematic). The top-side NMOS,
-       with its gate and the plate both at 0 V, passes about 0.18 nA; three attempts are recorded in the note
-       on sampler hold leakage, and the row stays pending
+     - ``hold`` at the fast corner: missed, 3.41 LSB in the swung case (extracted array, CI run of
+       2026-12-25; 3.81 on the schematic array). The top-side NMOS, with its gate and the plate both at 0 V,
+       passes about 0.18 nA; four attempts are recorded in the note on sampler hold leakage (the fourth, a
+       gate off-level below VSS, meets it on the block bench with an ideal level and is not built), and the
+       row stays pending
    * - R2
      - Finding 2 was accepted as a miss of the binding SNDR row at the slow corner.
      - High

@@ -52,10 +52,10 @@ simulations at its own corner and seed; their comparator noise is an estimate fr
 | half array: TOP to VSS (own row) | 1.5 fF | 24.6 | 24.6 | 24.6 | extracted array | missed, pending |
 | driver: MSB plate within 1/4 LSB after PH1, 250 kS/s (own row) | 80 ns | 14.7 | 19.6 | 10.8 | extracted driver | met |
 
-The hold row is met with the input held at the sampled end (0.41 LSB) and missed only when the input swings
-to the other end during the hold; the cause and three attempts are in the note on sampler hold leakage. Part
-of the held figure is a numerical drift of the 512 cap_cmim units on the floating top plate (see the note on
-corner crossings).
+The hold row is met with the input held at the sampled end (0.41 LSB) and missed only when the input swings to the
+other end during the hold; the cause and four attempts are in the note on sampler hold leakage (the fourth, an
+off-level below VSS, works with an ideal level on the block bench and is not built). Part of the held figure is a
+numerical drift of the 512 cap_cmim units on the floating top plate (see the note on corner crossings).
 
 The extracted array puts 24.6 fF between TOP and the substrate, sixteen times its budget, because Magic gives
 every TopMetal1 edge a fringe to the substrate that Metal5 does not shield. On the first extracted run the

@@ -97,8 +97,9 @@ The corners of every row are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs pass
 | worst slack, fast Liberty corner, 5% derate | 0 ns | 0.103 | | | OpenROAD |
 
 The hold row is met with the input held at the sampled end (0.41 LSB) and missed when the input swings to the
-other end during the hold, by the subthreshold leakage of the sampler's top-side NMOS at 85 C. It stays open
-in `signoff/pending` with three recorded attempts. The power-down current is a stretch goal and gates nothing.
+other end during the hold, by the subthreshold leakage of the sampler's top-side NMOS at 85 C. It stays open in
+`signoff/pending` with four recorded attempts; the fourth shows that a gate off-level 0.1 to 0.2 V below VSS would
+meet it, and is not built. The power-down current is a stretch goal and gates nothing.
 
 ## Power by supply
 

@@ -38,13 +38,33 @@ A gate below VSS forward-biases the n+ junctions of the device that drives it, s
 within about 0.3 V of VSS. Neither is designed yet, and the row stays pending with its figure. The held cases
 meet the row.
 
-## Where the fourth way stands
+## Attempt 4: an off-level below VSS
 
-Every other row and part of the specification is built (CI run of 2026-12-25 on commit a6c7f26), and the
-pumped off-level is still not designed. A small negative level would do: with a subthreshold swing near 90 mV
-a decade at 85 C (our estimate from the textbook slope factor, not simulated), 0.1 V below VSS cuts the leak
-about twelvefold, where fourfold is needed. The difficulty is the holder. The gate is pulled to VSS in hold by
-an NMOS stack, and an NMOS whose source is pumped 0.1 V below its grounded gate conducts and would pull the
-level back, so the pump needs its own switched rail (a cross-coupled NMOS pair, as in negative
-charge pumps) that releases before the pump fires and keeps its charge for 62.5 us. That is a new block with
-its own timing, and it was not started this session.
+Every other row and part of the specification is built (CI run of 2026-12-25 on commit a6c7f26), so the
+pumped off-level was tried on the sampler's hold bench at the fast corner, in a scratch copy of the sampler
+netlist whose gate pull-down (XM13) ends on a new node VNEG in place of VSS. Nothing of it is in the product.
+
+| VNEG | worst one-sided drift |
+|---|---|
+| 0 V (as built) | 2.23 LSB |
+| -0.1 V, ideal source | 0.34 LSB |
+| -0.2 V, ideal source | 0.09 LSB |
+| -0.3 V, ideal source | 0.06 LSB |
+
+So 0.1 to 0.2 V below VSS is enough. A clock-driven pump was then drawn as a scratch netlist: two kit
+capacitors of 3 x 3 um driven from CLK in antiphase, a cross-coupled PMOS pair that resets each node to VSS
+while its phase is high, two NMOS that pass the low node to VNEG, a diode-connected PMOS (0.15/1 um, well on
+VSS) that clamps VNEG about one threshold below VSS, and 8 x 8 um of reservoir. Unloaded, with CLK at 256 kHz,
+it gives -0.18 V at fast and 85 C, -0.31 V at tt and -0.42 V at slow and -40 C (-0.29 V at fast with a 4 MHz
+clock), and draws 12 nA at 256 kHz and 142 nA at 4 MHz from VDD. The pump nodes swing to -0.6 V at the clock
+edges, which forward-biases the NMOS junctions on them briefly.
+
+With the pump on the sampler, the hold got far worse (85 mV of drift in the swung case): VNEG sat at +0.53 V
+before the sampling instant and +0.79 V after it. The pull-down XM13 has its gate on SMPB, which is at VSS
+while the sampler tracks, so with its source on VNEG it has 0.2 V of gate drive and carries far more than the
+pump's 12 nA from the bootstrapped gate stack into VNEG. Any NMOS whose source is on VNEG needs a gate that
+goes down to VNEG as well. The next step is a level shifter with its NMOS pair cross-coupled to VNEG (the off
+device then sits at VGS = 0, about 0.5 nA for 0.15 um) driving XM13 between VNEG and VDD, with XM13 narrowed to
+about 0.3 um, since it only discharges the gate node. That adds a port to the sampler and a block to the core,
+and it was not integrated this session: the whole converter would need its benches and CI again. At slow and
+-40 C a clamp one threshold down puts the gate 1.3 V below a 0.9 V plate, at the edge of the devices' 1.32 V.
