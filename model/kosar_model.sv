@@ -77,7 +77,6 @@ module kosar_model (
 
         // Design values, where no file is given: 6.3 fF units, and a Cp as large as the four trim
         // units, which then take out its gain error exactly.
-
         for (int k = 0; k < CAPS; k++) begin
             cap[P][k] = 6.3 * units[k];
             cap[N][k] = 6.3 * units[k];
