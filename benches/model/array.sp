@@ -98,7 +98,8 @@ let total_p = -imag(i(vtopp))/omega*1e15
 let cap_p12 = total_p - cap_p0 - cap_p1 - cap_p2 - cap_p3 - cap_p4 - cap_p5 - cap_p6 - cap_p7 - cap_p8
 + - cap_p9 - cap_p10 - cap_p11
 * A plate with no current is a missing net, not a weight.
-if cap_p0 <= 0 | cap_p9 <= 0 | cap_p10 <= 0 | cap_p11 <= 0
+if cap_p0 <= 0 | cap_p1 <= 0 | cap_p2 <= 0 | cap_p3 <= 0 | cap_p4 <= 0 | cap_p5 <= 0
++ | cap_p6 <= 0 | cap_p7 <= 0 | cap_p8 <= 0 | cap_p9 <= 0 | cap_p10 <= 0 | cap_p11 <= 0
   echo "error: a p-side bottom plate carries no current to TOP"
   quit 1
 end
@@ -124,7 +125,8 @@ let total_n = -imag(i(vtopn))/omega*1e15
 let cap_n12 = total_n - cap_n0 - cap_n1 - cap_n2 - cap_n3 - cap_n4 - cap_n5 - cap_n6 - cap_n7 - cap_n8
 + - cap_n9 - cap_n10 - cap_n11
 
-if cap_n0 <= 0 | cap_n9 <= 0 | cap_n10 <= 0 | cap_n11 <= 0
+if cap_n0 <= 0 | cap_n1 <= 0 | cap_n2 <= 0 | cap_n3 <= 0 | cap_n4 <= 0 | cap_n5 <= 0
++ | cap_n6 <= 0 | cap_n7 <= 0 | cap_n8 <= 0 | cap_n9 <= 0 | cap_n10 <= 0 | cap_n11 <= 0
   echo "error: an n-side bottom plate carries no current to TOP"
   quit 1
 end
