@@ -7,11 +7,12 @@ KOSAR one conversion at 250 kS/s of a DC input
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
-.option method=gear
+.option method=gear reltol=3e-4
 
 * INPUT: +0.3 V differential, which an ideal converter reads as code 682
 .param vin=0.3
 .csparam ideal_code={floor(vin/(2*vref/1024)) + 512}
+.csparam vinp_off={vcm+vin/2+0.2} vinn_off={vcm-vin/2+0.2} pmos_off={vref-0.2}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -44,6 +45,9 @@ xloaddone ldone done vdd 0 sg13g2_inv_1
 .tran 1n 5.2u 0 5n
 .control
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
+save v(vdd) i(vdd) v(vref_src) i(vref) v(vcm_src) i(vcm)
+save v(xadc.xcore.xsamp_p.gate) v(xadc.xcore.xsamp_n.gate)
+save v(xadc.xcore.join) v(xadc.xcore.joinb) v(xadc.xcore.track) v(xadc.xcore.trackb)
 run
 let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6) gt 0.5)*64
 + + (v(d5) gt 0.5)*32 + (v(d4) gt 0.5)*16 + (v(d3) gt 0.5)*8 + (v(d2) gt 0.5)*4
@@ -51,5 +55,31 @@ let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6)
 meas tran code_out find code when v(done)=0.5 fall=1
 let error_lsb = abs(code_out - ideal_code)
 print code_out ideal_code error_lsb
+
+* ENERGY of the frame that ends at DONE, from VDD, VREF and VCM
+meas tran frame_end when v(done)=0.5 rise=1
+let frame_start = frame_end - 4u
+let drawn = -(v(vdd)*i(vdd) + v(vref_src)*i(vref) + v(vcm_src)*i(vcm))
+meas tran energy integ drawn from=$&frame_start to=$&frame_end
+let energy_pj = energy*1e12
+print energy_pj
+
+* TRIM TIMING
+* A switch counts as off while its gate is 0.2 V short of conducting: an NMOS gate below 0.2 V, or
+* below its sampler's input plus 0.2 V, and a PMOS gate above VREF - 0.2 V.
+* The join must close only after both samplers have opened, as SMP falls.
+meas tran gate_p_off when v(xadc.xcore.xsamp_p.gate)=$&vinp_off fall=1 td=1.5u
+meas tran gate_n_off when v(xadc.xcore.xsamp_n.gate)=$&vinn_off fall=1 td=1.5u
+meas tran join_n_on when v(xadc.xcore.join)=0.2 rise=1 td=1.5u
+meas tran join_p_on when v(xadc.xcore.joinb)=$&pmos_off fall=1 td=1.5u
+let trim_join_ns = (min(join_n_on, join_p_on) - max(gate_p_off, gate_n_off))*1e9
+* The input switches must close only after the join has opened, as SMP rises at the frame's end.
+meas tran join_n_off when v(xadc.xcore.join)=0.2 fall=1 td=$&frame_start
+meas tran join_p_off when v(xadc.xcore.joinb)=$&pmos_off rise=1 td=$&frame_start
+meas tran track_n_on when v(xadc.xcore.track)=0.2 rise=1 td=$&frame_end
+meas tran track_p_on when v(xadc.xcore.trackb)=$&pmos_off fall=1 td=$&frame_end
+let trim_return_ns = (min(track_n_on, track_p_on) - max(join_n_off, join_p_off))*1e9
+let trim_margin_ns = min(trim_join_ns, trim_return_ns)
+print trim_join_ns trim_return_ns trim_margin_ns
 .endc
 .end

@@ -51,6 +51,11 @@ xloaddone ldone done vdd 0 sg13g2_inv_1
 
 .tran 10n 180u 0 50n
 .control
+set pump_supply = ( xm1 xm3 xm5 xm6 xm7 xm11 xm13 xm14 xm17 xm19 xm27 xm28 xm29 xm33 xm35 xm36 xm39 xm41 xm50
++ xm52 xm54 xm56 )
+foreach device $pump_supply
+  save @n.xadc.xcore.xpump.$device.nsg13_lv_pmos[ids]
+end
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(vdd) i(vdd) v(vref_src) i(vref) v(vcm_src) i(vcm)
 run
 let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6) gt 0.5)*64
@@ -79,6 +84,18 @@ let vref_charge_cu = -fast_vref_charge/2/unit_charge
 let vref_charge_slow_cu = -slow_vref_charge/unit_charge
 let vcm_charge_cu = -fast_vcm_charge/2/unit_charge
 print fast_uw slow_uw vcm_fast_uw vcm_slow_uw vref_charge_cu vref_charge_slow_cu vcm_charge_cu
+
+* PUMP SHARE: drain current of every pump PMOS whose source is on VDD (well junctions left out)
+let pump_current = 0*time
+foreach device $pump_supply
+  let pump_current = pump_current + @n.xadc.xcore.xpump.$device.nsg13_lv_pmos[ids]
+end
+let pump_power = v(vdd)*pump_current
+meas tran slow_pump_energy integ pump_power from=$&slow_start to=$&slow_stop
+meas tran fast_pump_energy integ pump_power from=$&fast_start to=$&fast_stop
+let pump_slow_uw = slow_pump_energy/(slow_stop - slow_start)*1e6
+let pump_fast_uw = fast_pump_energy/(fast_stop - fast_start)*1e6
+print pump_fast_uw pump_slow_uw
 
 * RATE CHANGE: every code, before and after it, against the first
 meas tran code1 find code when v(done)=0.5 fall=1

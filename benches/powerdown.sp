@@ -42,10 +42,15 @@ run
 meas tran supply avg i(vdd) from=10u to=20u
 meas tran reference avg i(vref) from=10u to=20u
 meas tran midscale avg i(vcm) from=10u to=20u
+meas tran input_p avg i(vinp) from=10u to=20u
+meas tran input_n avg i(vinn) from=10u to=20u
 let current_na = (abs(supply) + abs(reference) + abs(midscale))*1e9
 let supply_na = -supply*1e9
 let vref_na = -reference*1e9
 let vcm_na = -midscale*1e9
-print supply_na vref_na vcm_na current_na
+* The trim's join must stay open with EN low: closed, it would tie VREF to an input through a trim plate.
+let input_p_na = -input_p*1e9
+let input_n_na = -input_n*1e9
+print supply_na vref_na vcm_na current_na input_p_na input_n_na
 .endc
 .end

@@ -12,6 +12,7 @@ KOSAR wake: first conversion after EN against the third, at 16 kS/s
 * INPUT: centre of code 683
 .param code=683
 .param vin={(code-511.5)*2*vref/1024}
+.csparam half_supply={vdd/2}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -45,15 +46,22 @@ xloaddone ldone done vdd 0 sg13g2_inv_1
 
 .tran 10n 220u 0 50n
 .control
-save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
+save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(xadc.smp) v(xadc.xcore.vneg)
 run
 let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6) gt 0.5)*64
 + + (v(d5) gt 0.5)*32 + (v(d4) gt 0.5)*16 + (v(d3) gt 0.5)*8 + (v(d2) gt 0.5)*4
 + + (v(d1) gt 0.5)*2 + (v(d0) gt 0.5)
 meas tran first_code find code when v(done)=0.5 fall=1
+meas tran second_code find code when v(done)=0.5 fall=2
 meas tran third_code find code when v(done)=0.5 fall=3
 meas tran first_done when v(done)=0.5 rise=1
 let error_lsb = abs(first_code - third_code)
-print first_code third_code error_lsb
+print first_code second_code third_code error_lsb
+
+* PUMP START-UP: VNEG below VSS at the first sampling instant after EN rises
+meas tran first_sample when v(xadc.smp)=$&half_supply fall=1 td=20u
+meas tran vneg_first find v(xadc.xcore.vneg) at=$&first_sample
+let vneg_start_mv = -vneg_first*1e3
+print vneg_start_mv
 .endc
 .end

@@ -58,6 +58,10 @@ module kosar_model (
     logic       ph1 = 1'b0;
     logic       joined = 1'b0;              // trim plates on their bits
     logic       cd_mid = 1'b0;              // MID[9] at the last plate move
+    int         changes = 0;                // plate moves and tracked input steps so far
+    logic [53:0] checked = '1;              // changes, LVL, MID, PH1 and JOIN after the last full pass
+    real        checked_vinp = -1.0;
+    real        checked_vinn = -1.0;
     logic       OUTP = 1'b0;
     logic       OUTN = 1'b0;
     logic       SPD;
@@ -137,7 +141,7 @@ module kosar_model (
     // A capacitor in MID passes through VCM while PH1 is high, and CD follows MID[9] alone. The
     // n side takes the complement of every level. The trim plates follow the input until they join
     // their bits after the sampling instant.
-    task automatic plate_level(input int s, input int k, output real voltage, output int from);
+    task plate_level(input int s, input int k, output real voltage, output int from);
         int   index;
         logic high;
 
@@ -158,12 +162,13 @@ module kosar_model (
         end
     endtask
 
-    task automatic move(input int s, input int k);
+    task move(input int s, input int k);
         real voltage;
         int  from;
 
         plate_level(s, k, voltage, from);
         if (voltage == level[s][k] && from == source[s][k]) return;
+        changes++;
         shift[s] += cap[s][k] * (voltage - level[s][k]);
         moved[s][from] += cap[s][k] * (voltage - level[s][k]);
         on_source[s][source[s][k]] -= cap[s][k];
@@ -176,7 +181,7 @@ module kosar_model (
     // The top plate holds its charge Q = sum C_k (x - V_k), with Cp to VSS, so plates that move
     // together shift it by sum C_k dV_k / sum C_k. Each source delivers C dV to the plates that
     // moved onto it, less dx times every capacitance it holds.
-    task automatic settle;
+    task settle;
         real step;
 
         for (int s = P; s <= N; s++) begin
@@ -191,11 +196,14 @@ module kosar_model (
     endtask
 
     // At a PH1 edge only the plates in MID and CD can move. Every plate is checked in reset and at
-    // the end of each PH1 while sampling, which sets the sampling state after power-up.
-    task automatic move_plates(input logic every);
+    // the end of each PH1 while sampling, which sets the sampling state after power-up. A full pass
+    // is skipped when nothing it reads has changed since the last one, since it would move no plate.
+    task move_plates(input logic every);
         if (!every && MID[8:0] == '0 && MID[9] == cd_mid)
             return;
         cd_mid = MID[9];
+        if (every && checked == {changes, LVL, MID, ph1, joined} && checked_vinp == VINP && checked_vinn == VINN)
+            return;
         for (int s = P; s <= N; s++) begin
             for (int k = 0; k < 9; k++)
                 if (every || MID[k]) begin
@@ -206,9 +214,14 @@ module kosar_model (
             move(s, CD);
         end
         settle;
+        if (every) begin
+            checked = {changes, LVL, MID, ph1, joined};
+            checked_vinp = VINP;
+            checked_vinn = VINN;
+        end
     endtask
 
-    task automatic move_trims;
+    task move_trims;
         for (int s = P; s <= N; s++) begin
             move(s, TRIM8);
             move(s, TRIM7);
@@ -219,7 +232,7 @@ module kosar_model (
     // SAMPLER
     // While SMP is high the top plate follows the input through (R_source + Ron(x)) (CT + Cp), with
     // Ron read from the block bench at this corner. The input is held between steps.
-    function automatic real on_resistance(input real voltage);
+    function real on_resistance(input real voltage);
         real position;
         int  below;
 
@@ -232,7 +245,7 @@ module kosar_model (
 
     // The input is taken as linear between steps, so for a slope a over the step h:
     // x(h) = u(h) - a tau + (x(0) - u(0) + a tau) exp(-h / tau).
-    function automatic real tracked(input int s, input real input_voltage, input real step);
+    function real tracked(input int s, input real input_voltage, input real step);
         real tau;
         real slope;
 
@@ -241,7 +254,7 @@ module kosar_model (
         tracked = input_voltage - slope * tau + (top[s] - input_at[s] + slope * tau) * $exp(-step / tau);
     endfunction
 
-    task automatic track(input logic tracking);
+    task track(input logic tracking);
         real step;
         real previous;
 
@@ -254,6 +267,7 @@ module kosar_model (
                 vref_charge -= (top[s] - previous) * on_source[s][VREF_SOURCE];
                 vcm_charge -= (top[s] - previous) * on_source[s][VCM_SOURCE];
             end
+            changes++;
             level[P][TRIM8] = VINP;
             level[P][TRIM7] = VINP;
             level[N][TRIM8] = VINN;
@@ -268,7 +282,7 @@ module kosar_model (
     // SAMPLING INSTANT
     // The sampled charge carries the kT/C noise of CT plus Cp a side. The trim plates join their
     // bits 0.7 ns later, as in the core.
-    function automatic real gaussian(input real sigma);
+    function real gaussian(input real sigma);
         gaussian = sigma * $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 

@@ -44,11 +44,11 @@ module kosar_model_tb;
     // INPUT
     // The sine runs in continuous time and is stepped every input_step while the sampler tracks;
     // ramp and DC points change once a frame, while the top plates float.
-    function automatic real sine(input real time_ns);
+    function real sine(input real time_ns);
         sine = amplitude * $sin(2.0 * PI * cycles / (samples * 16.0 * period) * time_ns);
     endfunction
 
-    task automatic apply(input real value);
+    task apply(input real value);
         VINP = vcm + value / 2.0;
         VINN = vcm - value / 2.0;
     endtask
@@ -99,7 +99,7 @@ module kosar_model_tb;
         #(3.3 * period) EN = 1'b1;
     end
 
-    function automatic real next_input(input int index);
+    function real next_input(input int index);
         if (mode == "ramp")
             next_input = vref * over * (2.0 * (index + 0.5) / samples - 1.0);
         else if (mode == "points")
@@ -130,7 +130,7 @@ module kosar_model_tb;
         end
     end
 
-    function automatic real unit;
+    function real unit;
         unit = 0.0;
         for (int k = 0; k < 12; k++)
             unit += dut.cap[0][k];

@@ -26,11 +26,12 @@ proc slurp {path} {
 # LEAF PORTS
 # kosar_core instantiates each leaf by position, so a reordered pin in a schematic would wire it wrongly.
 set ports {
-    sampler    {IN TOP SMP SMPB VDD VSS}
+    sampler    {IN TOP SMP SMPB VNEG VDD VSS}
     bp_driver  {LVL MID PH1 OUT VREF VCM VDD VSS}
     comparator {INP INN CLKC OUTP OUTN VDD VSS}
     phase_gen  {CLK CONV SPD CLKC PH1 VDD VSS}
     trim_switch {IN BT BIT SMP SMPB JOIN JOINB VDD VSS}
+    neg_pump   {CLK SPD EN VNEG VDD VSS}
 }
 foreach {cell expected} $ports {
     set path [file join $root build xschem $cell.spice]
@@ -92,6 +93,53 @@ foreach line [split $core "\n"] {
         check "kosar_core [lindex $words 0]" {$nodes == $wanted} "$nodes nodes for $wanted ports"
     }
 }
+
+# STRESS LIST OF THE HOLD BENCH
+# The hold bench takes drain, gate and source of every MOS of the p-side sampler and the pump from its own
+# lists, so a device added to either schematic must appear there too.
+proc bench_list {text name} {
+    if {![regexp "set $name = \\((\[^)\]*)\\)" $text -> body]} {
+        return {}
+    }
+    return [regexp -all -inline {\S+} [string map {"\n+" " "} $body]]
+}
+proc expected_terminals {cell instance outside} {
+    global root
+    set terminals {}
+    foreach line [split [slurp [file join $root build xschem $cell.spice]] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase xm* [lindex $words 0]] || ![string match sg13_lv_* [lindex $words 5]]} continue
+        foreach net [lrange $words 1 3] {
+            set key [string toupper $net]
+            lappend terminals [expr {[dict exists $outside $key] ? [dict get $outside $key] : "xcore.$instance.[string tolower $net]"}]
+        }
+    }
+    return $terminals
+}
+set hold [slurp [file join $root benches hold.sp]]
+set listed {}
+foreach drain [bench_list $hold drains] gate [bench_list $hold gates] source [bench_list $hold sources] {
+    lappend listed $drain $gate $source
+}
+set wanted [concat \
+    [expected_terminals sampler xsamp_p {IN inp TOP xcore.top_p SMP xcore.smp_buf SMPB xcore.smpb VNEG xcore.vneg VDD vdd VSS vss}] \
+    [expected_terminals neg_pump xpump {CLK clk SPD xcore.spd_buf EN en VNEG xcore.vneg VDD vdd VSS vss}]]
+check "hold bench stress list matches the sampler and pump netlists" {$listed eq $wanted && [llength $wanted] > 0} \
+    "[expr {[llength $listed]/3}] devices listed, [expr {[llength $wanted]/3}] in the netlists"
+
+# PUMP SUPPLY LIST OF THE POWER BENCH
+# The pump's share of the power is the drain current of its PMOS with their source on VDD.
+set supplied {}
+foreach line [split [slurp [file join $root build xschem neg_pump.spice]] "\n"] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[string match -nocase xm* [lindex $words 0]] && [lindex $words 3] eq "VDD"} {
+        lappend supplied [string tolower [lindex $words 0]]
+    }
+}
+set power [slurp [file join $root benches power.sp]]
+set listed [bench_list $power pump_supply]
+check "power bench pump list matches the pump's PMOS on VDD" {$listed eq $supplied && [llength $supplied] > 0} \
+    "listed '$listed', netlist '$supplied'"
 
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

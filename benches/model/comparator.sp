@@ -4,9 +4,12 @@ KOSAR model parameters: comparator offset and decision time
 * The comparator as in the core: CLKC from a kit AND of CLK and CONV, both inputs on 3.2 pF top
 * plates through 1 kohm, outputs buffered. The search halves a +-60 mV window on the differential
 * input fourteen times, one comparison each; the mismatch draw stays fixed across the runs.
+* Each run starts from the operating point, which holds the comparator in reset, so CLKC rises after
+* 25 ns. A 0.2 ns step limit gives the offset and decision time of a 0.05 ns limit within their noise,
+* at a fifth of the run time.
 .param vos=0
 .csparam half_supply={vdd/2} half_lsb={vref/1024}
-vclk clk 0 pulse(0 {vdd} 124.5n 1n 1n 124n 250n)
+vclk clk 0 pulse(0 {vdd} 24.5n 1n 1n 124n 250n)
 vconv conv 0 {vdd}
 xnand clkc_b clk conv vdd 0 sg13g2_nand2_1
 xinv clkc clkc_b vdd 0 sg13g2_inv_2
@@ -32,9 +35,9 @@ repeat 14
   let middle = ($low + $high)/2
   alterparam vos = $&middle
   reset
-  tran 0.05n 250n
-  meas tran p_end find v(outp) at=245n
-  meas tran n_end find v(outn) at=245n
+  tran 0.05n 150n 0 0.2n
+  meas tran p_end find v(outp) at=145n
+  meas tran n_end find v(outn) at=145n
   if p_end > half_supply & n_end < half_supply
     set high = "$&middle"
   else
@@ -62,7 +65,7 @@ print offset
 let overdrive = offset + half_lsb
 alterparam vos = $&overdrive
 reset
-tran 0.05n 250n
+tran 0.05n 150n 0 0.2n
 meas tran clkc_rise when v(clkc)=half_supply rise=1
 meas tran out_rise when v(outp)=half_supply rise=1
 let decision_ns = (out_rise - clkc_rise)*1e9

@@ -2,7 +2,7 @@
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDD VSS
 
 * ANALOG CORE
-xcore VINP VINN VREF VCM CLK smp conv spd
+xcore VINP VINN VREF VCM CLK EN smp conv spd
 + lvl9 lvl8 lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0
 + mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + outp outn VDD VSS kosar_core

@@ -1,4 +1,4 @@
-.subckt kosar_core VINP VINN VREF VCM CLK SMP CONV SPD
+.subckt kosar_core VINP VINN VREF VCM CLK EN SMP CONV SPD
 + LVL9 LVL8 LVL7 LVL6 LVL5 LVL4 LVL3 LVL2 LVL1 LVL0
 + MID9 MID8 MID7 MID6 MID5 MID4 MID3 MID2 MID1 MID0
 + OUTP OUTN VDD VSS
@@ -13,12 +13,19 @@ xbsmp smp_buf SMP VDD VSS sg13g2_buf_2
 xismp smpb SMP VDD VSS sg13g2_inv_2
 xbconv conv_buf CONV VDD VSS sg13g2_buf_1
 xbspd spd_buf SPD VDD VSS sg13g2_buf_1
-* The trim plates join their bits only after two delay gates, about 0.7 ns, when the sampler is
-* open; the join ends as soon as SMP rises.
+* The trim plates join their bits only after three delay gates, about 1 ns, when the sampler is
+* open; the join ends as soon as SMP rises. The samplers' gates reach VNEG through a stack of
+* narrow devices and fall about 0.6 ns after SMP, so two gates left the join 50 ps behind them.
 xdsmp1 smp_late1 SMP VDD VSS sg13g2_dlygate4sd3_1
-xdsmp2 smp_late smp_late1 VDD VSS sg13g2_dlygate4sd3_1
+xdsmp2 smp_late2 smp_late1 VDD VSS sg13g2_dlygate4sd3_1
+xdsmp3 smp_late smp_late2 VDD VSS sg13g2_dlygate4sd3_1
 xnjoin join SMP smp_late VDD VSS sg13g2_nor2_1
 xijoin joinb join VDD VSS sg13g2_inv_1
+* The trim plates return to the input only after SMP has been high for the same three delay gates,
+* so the join is open first. Switched by SMP itself, the input switch closed within tens of
+* picoseconds of the join opening, and the bit's driver could reach the input.
+xatrack track SMP smp_late VDD VSS sg13g2_and2_1
+xntrack trackb SMP smp_late VDD VSS sg13g2_nand2_1
 xdlvl9 lvl_buf9 LVL9 VDD VSS sg13g2_dlygate4sd3_1
 xilvl9 lvlb9 lvl_buf9 VDD VSS sg13g2_inv_1
 xbmid9 mid_buf9 MID9 VDD VSS sg13g2_buf_1
@@ -54,8 +61,11 @@ xbmid0 mid_buf0 MID0 VDD VSS sg13g2_buf_1
 xphase CLK conv_buf spd_buf clkc ph1 VDD VSS phase_gen
 
 * SAMPLERS
-xsamp_p VINP top_p smp_buf smpb VDD VSS sampler
-xsamp_n VINN top_n smp_buf smpb VDD VSS sampler
+* In hold their NMOS gates sit on VNEG, below VSS, so that the top-side device stays off when the
+* input swings to the other end of the range.
+xsamp_p VINP top_p smp_buf smpb vneg VDD VSS sampler
+xsamp_n VINN top_n smp_buf smpb vneg VDD VSS sampler
+xpump CLK spd_buf EN vneg VDD VSS neg_pump
 
 * ARRAYS
 xdac_p top_p bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bpt8 bpt7 VSS cdac
@@ -65,10 +75,10 @@ xdac_n top_n bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd bnt8 bnt7 VSS cdac
 * Two units of C8 and two of C7 a side follow the input while sampling and join their bit after.
 * They leave the sampled charge, which takes out the gain error of the extracted array's 25 fF
 * from TOP to the substrate together with the sampler, comparator and wiring.
-xtrim_p8 VINP bpt8 bp8 smp_buf smpb join joinb VDD VSS trim_switch
-xtrim_p7 VINP bpt7 bp7 smp_buf smpb join joinb VDD VSS trim_switch
-xtrim_n8 VINN bnt8 bn8 smp_buf smpb join joinb VDD VSS trim_switch
-xtrim_n7 VINN bnt7 bn7 smp_buf smpb join joinb VDD VSS trim_switch
+xtrim_p8 VINP bpt8 bp8 track trackb join joinb VDD VSS trim_switch
+xtrim_p7 VINP bpt7 bp7 track trackb join joinb VDD VSS trim_switch
+xtrim_n8 VINN bnt8 bn8 track trackb join joinb VDD VSS trim_switch
+xtrim_n7 VINN bnt7 bn7 track trackb join joinb VDD VSS trim_switch
 
 * P-SIDE DRIVERS
 xdrv_p8 lvl_buf8 mid_buf8 ph1 bp8 VREF VCM VDD VSS bp_driver
@@ -127,10 +137,16 @@ xwbpd bpd VSS cparasitic c=2f
 xwbnd bnd VSS cparasitic c=2f
 * clocks and control
 xwclk CLK VSS cparasitic c=10f
+xwen EN VSS cparasitic c=5f
+xwvneg vneg VSS cparasitic c=10f
 xwclkc clkc VSS cparasitic c=15f
 xwph1 ph1 VSS cparasitic c=30f
 xwsmp smp_buf VSS cparasitic c=10f
 xwsmpb smpb VSS cparasitic c=10f
+xwtrack track VSS cparasitic c=4f
+xwtrackb trackb VSS cparasitic c=4f
+xwjoin join VSS cparasitic c=4f
+xwjoinb joinb VSS cparasitic c=4f
 xwlvl9 lvl_buf9 VSS cparasitic c=4f
 xwlvlb9 lvlb9 VSS cparasitic c=4f
 xwmid9 mid_buf9 VSS cparasitic c=6f

@@ -9,6 +9,7 @@ C {ipin.sym} -200 -500 0 0 {name=p1 lab=IN}
 C {iopin.sym} -100 -500 0 0 {name=p2 lab=TOP}
 C {ipin.sym} -200 -470 0 0 {name=p3 lab=SMP}
 C {ipin.sym} -200 -440 0 0 {name=p4 lab=SMPB}
+C {iopin.sym} -100 -410 0 0 {name=p7 lab=VNEG}
 C {iopin.sym} -100 -470 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -100 -440 0 0 {name=p6 lab=VSS}
 
@@ -47,7 +48,7 @@ C {lab_pin.sym} 320 -130 0 1 {name=l15 lab=mid}
 C {lab_pin.sym} 320 -160 0 1 {name=l16 lab=VDD}
 
 T {BOOTSTRAP} 0 -40 0 0 0.3 0.3 {}
-T {The boost plate and the gate reach VDD + IN (2.2 V at 1.32 V). Every device across them sees at most VDD, and M12 keeps M13 below VDD.} 0 -20 0 0 0.2 0.2 {}
+T {The boost plate and the gate reach VDD + IN (2.2 V at 1.32 V), and the cascode M12 keeps the pull-down stack below VDD.} 0 -20 0 0 0.2 0.2 {}
 T {M5, M6 and M7 share one n-well on the boost plate, because a well on VDD would forward-bias once the plate rises above VDD.} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C1
 model=cap_cmim
@@ -58,6 +59,15 @@ spiceprefix=X}
 C {lab_pin.sym} 0 70 0 1 {name=l17 lab=boost}
 C {lab_pin.sym} 0 130 0 1 {name=l18 lab=base}
 T {390 fF: large against the gate load} -60 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 250 0 0 {name=C2
+model=cap_cmim
+w=6.0e-6
+l=6.0e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -200 220 0 1 {name=l99 lab=base}
+C {lab_pin.sym} -200 280 0 1 {name=l98 lab=VSS}
+T {55 fF: holds the boost plate near VDD when M10 dumps pass_n into base} -260 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 100 0 0 {name=M5 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -66,22 +76,22 @@ C {lab_pin.sym} 230 100 0 0 {name=l20 lab=gate}
 C {lab_pin.sym} 270 130 0 1 {name=l21 lab=boost}
 C {lab_pin.sym} 270 100 0 1 {name=l22 lab=boost}
 T {L 0.5u for low leakage} 250 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=M6 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 470 70 0 1 {name=l23 lab=boost}
 C {lab_pin.sym} 430 100 0 0 {name=l24 lab=pass_n}
 C {lab_pin.sym} 470 130 0 1 {name=l25 lab=gate}
 C {lab_pin.sym} 470 100 0 1 {name=l26 lab=boost}
-T {passes the boost to the gates} 450 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 100 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {passes the boost to the gates. L 1u keeps its hold leakage into VNEG near 0.1 nA} 450 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 100 0 0 {name=M7 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 670 70 0 1 {name=l27 lab=boost}
 C {lab_pin.sym} 630 100 0 0 {name=l28 lab=gate}
 C {lab_pin.sym} 670 130 0 1 {name=l29 lab=pass_n}
 C {lab_pin.sym} 670 100 0 1 {name=l30 lab=boost}
-T {weak: M10 overpowers it} 650 150 0 0 0.2 0.2 {}
+T {weak and long: while the gate is still low it drains the boost plate through M10} 650 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -114,19 +124,145 @@ C {lab_pin.sym} 630 250 0 0 {name=l44 lab=gate}
 C {lab_pin.sym} 670 280 0 1 {name=l45 lab=base}
 C {lab_pin.sym} 670 250 0 1 {name=l46 lab=VSS}
 T {keeps M6 on as IN moves} 650 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {GATE PULL-DOWN} 0 370 0 0 0.3 0.3 {}
+T {The gate node ends the hold at VNEG, so the top-side NMOS stays off with the plate at 0 V and the input at 0.9 V. Every device here adds leakage into VNEG, and the pump can take only a few nA.} 0 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 470 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 370 0 1 {name=l47 lab=gate}
-C {lab_pin.sym} -20 400 0 0 {name=l48 lab=VDD}
-C {lab_pin.sym} 20 430 0 1 {name=l49 lab=gate_stack}
-C {lab_pin.sym} 20 400 0 1 {name=l50 lab=VSS}
-T {cascode: the gate exceeds VDD} 0 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 400 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 440 0 1 {name=l101 lab=gate}
+C {lab_pin.sym} -20 470 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 20 500 0 1 {name=l103 lab=gate_stack}
+C {lab_pin.sym} 20 470 0 1 {name=l104 lab=VSS}
+T {cascode, since the gate exceeds VDD. Narrow, because its gate current in hold flows into VNEG} 0 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 470 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 270 370 0 1 {name=l51 lab=gate_stack}
-C {lab_pin.sym} 230 400 0 0 {name=l52 lab=SMPB}
-C {lab_pin.sym} 270 430 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 270 400 0 1 {name=l54 lab=VSS}
-T {sets the sampling edge} 250 450 0 0 0.2 0.2 {}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 270 440 0 1 {name=l105 lab=gate_stack}
+C {lab_pin.sym} 230 470 0 0 {name=l106 lab=hold_level}
+C {lab_pin.sym} 270 500 0 1 {name=l107 lab=pull1}
+C {lab_pin.sym} 270 470 0 1 {name=l108 lab=VSS}
+T {four in series at 0.15u: off leakage into VNEG while tracking} 250 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 470 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 470 440 0 1 {name=l109 lab=pull1}
+C {lab_pin.sym} 430 470 0 0 {name=l110 lab=hold_level}
+C {lab_pin.sym} 470 500 0 1 {name=l111 lab=pull2}
+C {lab_pin.sym} 470 470 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 470 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 670 440 0 1 {name=l113 lab=pull2}
+C {lab_pin.sym} 630 470 0 0 {name=l114 lab=hold_level}
+C {lab_pin.sym} 670 500 0 1 {name=l115 lab=pull3}
+C {lab_pin.sym} 670 470 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 470 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 870 440 0 1 {name=l117 lab=pull3}
+C {lab_pin.sym} 830 470 0 0 {name=l118 lab=hold_level}
+C {lab_pin.sym} 870 500 0 1 {name=l119 lab=VNEG}
+C {lab_pin.sym} 870 470 0 1 {name=l120 lab=VSS}
+T {LEVEL SHIFTER} 0 620 0 0 0.3 0.3 {}
+T {hold_level is at VDD in hold and at VNEG while tracking, and track_level is its complement. Each stack is held off by the other output at VNEG, so no NMOS on VNEG has its gate above VNEG when it should be off.} 0 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=M17 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 690 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} -20 720 0 0 {name=l122 lab=SMP}
+C {lab_pin.sym} 20 750 0 1 {name=l123 lab=hold_up}
+C {lab_pin.sym} 20 720 0 1 {name=l124 lab=VDD}
+T {two in series, short: low off leakage and a small kick on the output} 0 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 720 0 0 {name=M18 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 270 690 0 1 {name=l125 lab=hold_up}
+C {lab_pin.sym} 230 720 0 0 {name=l126 lab=SMP}
+C {lab_pin.sym} 270 750 0 1 {name=l127 lab=hold_level}
+C {lab_pin.sym} 270 720 0 1 {name=l128 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 870 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 840 0 1 {name=l129 lab=hold_level}
+C {lab_pin.sym} -20 870 0 0 {name=l130 lab=SMP}
+C {lab_pin.sym} 20 900 0 1 {name=l131 lab=hold1}
+C {lab_pin.sym} 20 870 0 1 {name=l132 lab=VSS}
+T {opens the stack while M17 and M18 lift the output} 0 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 870 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 270 840 0 1 {name=l133 lab=hold1}
+C {lab_pin.sym} 230 870 0 0 {name=l134 lab=track_level}
+C {lab_pin.sym} 270 900 0 1 {name=l135 lab=hold2}
+C {lab_pin.sym} 270 870 0 1 {name=l136 lab=VSS}
+T {held off by track_level at VNEG} 250 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 870 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 520 840 0 1 {name=l137 lab=hold2}
+C {lab_pin.sym} 480 870 0 0 {name=l138 lab=track_level}
+C {lab_pin.sym} 520 900 0 1 {name=l139 lab=hold3}
+C {lab_pin.sym} 520 870 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 870 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 770 840 0 1 {name=l141 lab=hold3}
+C {lab_pin.sym} 730 870 0 0 {name=l142 lab=track_level}
+C {lab_pin.sym} 770 900 0 1 {name=l143 lab=hold4}
+C {lab_pin.sym} 770 870 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 870 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1020 840 0 1 {name=l145 lab=hold4}
+C {lab_pin.sym} 980 870 0 0 {name=l146 lab=track_level}
+C {lab_pin.sym} 1020 900 0 1 {name=l147 lab=VNEG}
+C {lab_pin.sym} 1020 870 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1020 0 0 {name=M24 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 990 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} -20 1020 0 0 {name=l150 lab=SMPB}
+C {lab_pin.sym} 20 1050 0 1 {name=l151 lab=track_up}
+C {lab_pin.sym} 20 1020 0 1 {name=l152 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1020 0 0 {name=M25 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 270 990 0 1 {name=l153 lab=track_up}
+C {lab_pin.sym} 230 1020 0 0 {name=l154 lab=SMPB}
+C {lab_pin.sym} 270 1050 0 1 {name=l155 lab=track_level}
+C {lab_pin.sym} 270 1020 0 1 {name=l156 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1170 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 20 1140 0 1 {name=l157 lab=track_level}
+C {lab_pin.sym} -20 1170 0 0 {name=l158 lab=SMPB}
+C {lab_pin.sym} 20 1200 0 1 {name=l159 lab=track1}
+C {lab_pin.sym} 20 1170 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1170 0 0 {name=M27 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 270 1140 0 1 {name=l161 lab=track1}
+C {lab_pin.sym} 230 1170 0 0 {name=l162 lab=hold_level}
+C {lab_pin.sym} 270 1200 0 1 {name=l163 lab=track2}
+C {lab_pin.sym} 270 1170 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1170 0 0 {name=M28 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 520 1140 0 1 {name=l165 lab=track2}
+C {lab_pin.sym} 480 1170 0 0 {name=l166 lab=hold_level}
+C {lab_pin.sym} 520 1200 0 1 {name=l167 lab=track3}
+C {lab_pin.sym} 520 1170 0 1 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1170 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 770 1140 0 1 {name=l169 lab=track3}
+C {lab_pin.sym} 730 1170 0 0 {name=l170 lab=hold_level}
+C {lab_pin.sym} 770 1200 0 1 {name=l171 lab=track4}
+C {lab_pin.sym} 770 1170 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1170 0 0 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1020 1140 0 1 {name=l173 lab=track4}
+C {lab_pin.sym} 980 1170 0 0 {name=l174 lab=hold_level}
+C {lab_pin.sym} 1020 1200 0 1 {name=l175 lab=VNEG}
+C {lab_pin.sym} 1020 1170 0 1 {name=l176 lab=VSS}

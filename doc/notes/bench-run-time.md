@@ -61,3 +61,106 @@ not void them. The ten minutes asked of a transistor run are missed on this mach
 power deck, 19.2 minutes in CI, was not run alone and is probably over too. The item stands in
 signoff/pending. The way left is to split the sweep's six conversions over decks
 that run side by side, which needs a script to join the figure; it is not built yet.
+
+## Model runs, planted faults and time points (2026-12-25)
+
+The clean-clone CI run of 2026-12-25 took 54.6 minutes on 8 cores and 268 CPU-minutes. The eight sweep runs
+took 121 of those, the 30 linearity runs 53, and the comparator fault 28, because it reran the 16 kS/s power
+bench on its patched copy.
+
+### Comparator fault
+
+The fault is now aimed at the one conversion's energy row, which reads the energy drawn from VDD, VREF and VCM
+over the frame that ends at DONE. In a patched copy (convert, tt, schematic) the frame took 90.6 pJ against
+9.6 pJ unpatched and a limit of 20 pJ, in 134 s against the power bench's 15 to 28 minutes.
+
+### Model runs
+
+A linearity run spent 38 of its 83 s in the comparator's offset search and 42 s in the Icarus ramp. The
+search runs 15 transients of 250 ns, and ngspice limits the step to the print step when no limit is given,
+so each took at least 5000 points at 0.05 ns. Each transient starts at an operating point that already holds
+the comparator in reset, so the first clock edge now comes at 25 ns instead of 125 ns, and the step limit is
+0.2 ns. On one tt seed the search then gave the same offset within 15 uV and the decision time within 0.3%
+in 7.4 s against 35 s. A limit of 0.5 ns moved the offset by 0.26 mV and the decision time by 4%, so it was
+not taken.
+
+In Icarus, the model's tasks were automatic, so every call built a new frame, and every plate on both sides
+was checked at the end of each PH1 while sampling. The tasks are now static, which is safe because none of
+them waits, and a full pass is skipped when no plate has moved and no input has changed since the last one.
+The codes of the 18432-point ramp and of the 4096-point sine at tt are identical to those before, and the ramp
+takes 31 s against 42 s.
+
+Figures on the same seeds before and after (`signoff sim signoff/kosar.toml linearity dynamic --corner
+tt,slow,fast --samples 2 -j 2`, schematic comparator and sampler, copies of the tree with and without the
+change):
+
+| corner | seed | offset (mV) | decision (ns) | DNL (LSB) | INL (LSB) | SNDR (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1 | -5.841 / -5.856 | 7.30 / 7.29 | 0.1908 / 0.1909 | 0.2003 / 0.1999 | 59.60 / 59.61 |
+| tt | 2 | 8.727 / 8.719 | 7.31 / 7.34 | 0.0752 / 0.0752 | 0.0813 / 0.0842 | 59.52 / 59.56 |
+| slow | 1 | -4.867 / -4.867 | 19.44 / 19.50 | 0.1913 / 0.1913 | 0.1944 / 0.1944 | 60.04 / 60.04 |
+| slow | 2 | -2.208 / -2.201 | 19.55 / 19.62 | 0.0758 / 0.0758 | 0.0900 / 0.0900 | 60.17 / 60.15 |
+| fast | 1 | -6.925 / -6.874 | 4.06 / 4.08 | 0.1902 / 0.1902 | 0.2036 / 0.2203 | 58.91 / 58.95 |
+| fast | 2 | 18.307 / 18.270 | 4.04 / 4.07 | 0.1323 / 0.0745 | 0.0818 / 0.0951 | 51.56 / 51.61 |
+| tt | none | -0.004 / 0.004 | 7.18 / 7.20 | | | 59.58 / 59.61 |
+| slow | none | 0.004 / 0.004 | 18.89 / 18.94 | | | 60.09 / 60.09 |
+| fast | none | -0.004 / -0.004 | 3.99 / 3.91 | | | 58.95 / 58.89 |
+
+The SNDR moves by at most 0.07 dB. DNL and INL move only where the offset moved by a few tens of uV: a
+noiseless ramp with 17.3 hits a code resolves DNL to about 0.06 LSB, and the largest change (0.132 to
+0.075 LSB, fast, seed 2) is one hit. A linearity run now takes 33 to 37 s against 71 to 83 s, and a dynamic
+run 23 to 28 s against 54 to 62 s, two runs side by side while two other block benches shared the machine.
+
+### Time points of the whole-converter decks
+
+Trials ran on the one-conversion deck at typical with the sweep's `reltol=3e-4`, the latch nodes of the
+comparator saved and `rusage` printed (one thread, one other run of ours and other block benches on the
+machine, so times scatter by about 8%). A trial counts only if the code stays and sp and sn sit at the rails
+from 30 ns after each rising CLKC to the end of the high half.
+
+| setting | time points | rejected | iterations | time | code | latch |
+|---|---|---|---|---|---|---|
+| `reltol=3e-4`, 5 ns step limit (as the sweep was) | 8213 | 2108 | 30132 | 113 s | 682 | at the rails |
+| the same with `itl4=30` | 8213 | 2108 | 30132 | 121 s | 682 | at the rails |
+| the same with `maxord=3` | 8213 | 2108 | 30132 | 105 s | 682 | at the rails |
+| controller bridge edges of 300 ps | 8280 | 2127 | 30413 | 111 s | 682 | at the rails |
+| 20 ns step limit | 7633 | 2079 | 28510 | 113 s | 682 | at the rails |
+| 20 ns step limit, `vntol=1e-5 abstol=1e-10` | 7695 | 2103 | 27786 | 99 s | 682 | at the rails |
+| `method=trap` | 6188 | 1490 | 24185 | 86 s | 683 | at the rails |
+| `chgtol=1e-13` | 4249 | 820 | 19555 | 67 s | 682 | 0.56 V on both nodes in comparisons 8 and 10 |
+
+Four fifths of the accepted points lie within 10 ns of the rising clock edge, the falling edge and the end of
+PH1. Newton iterations a point do not limit the step (raising `itl4` changed no count), and neither do the
+controller's 100 ps bridge edges (300 ps changed no count), nor the integration order. A looser charge
+tolerance (`chgtol=1e-13`) cut the run by 41% and left the latch at its metastable point (0.56 V on both
+nodes) in comparisons 8 and 10, so the charge tolerance may not be raised either. Trapezoidal integration at
+`3e-4` saved 20% of the iterations but moved the code from 682 to 683 on an input a third of an LSB from
+that transition; it was not taken.
+
+The sweep now runs with `vntol=1e-5 abstol=1e-10` and a 20 ns step limit between edges. On the sweep deck
+(`signoff sim signoff/kosar.toml sweep --samples 0`, schematic, copies of the tree with and without the
+change, two runs side by side) it gave:
+
+| corner | iterations | run | codes | latch |
+|---|---|---|---|---|
+| tt, before | 158210 | 715 s | 103, 298, 513, 606, 777, 920 | at the rails in all 60 comparisons |
+| tt, after | 146990 | 664 s | the same | at the rails |
+| fast, before | 161576 | 763 s | the same | at the rails |
+| fast, after | 152355 | 721 s | the same | at the rails |
+| slow, after | 153258 | 974 s | the same | at the rails |
+
+That is 6 to 7% of the iterations and of the run. The slow run shared the machine with the power run and the
+fast sweep.
+The power bench keeps its 50 ns step limit. With 200 ns it stopped with "timestep too small" at 46.9 us, on a
+16 kS/s clock edge. As built it took 841 s at typical (2.95 uW at 250 kS/s, 0.255 uW at 16 kS/s, 178742
+iterations, sp and sn at the rails in all 64 comparisons).
+
+### What is left
+
+We estimate the next clean-clone CI run at about 30 minutes and 205 CPU-minutes, from the run times above
+scaled onto the CI schedule. The comparator fault no longer adds a 28-minute run after the rows, and the 30
+linearity runs take about 24 CPU-minutes instead of 53. The 13 long transistor runs (eight sweeps, the
+agreement bench's own sweep, power and three wake runs) still make two waves on 8 cores, and the clock edges,
+not the tolerances, set the sweep's time. Every option that saves more lets the latch fall back to its
+metastable point or moves a code, so splitting the sweep over decks run side by side is still the way to one
+wave.
