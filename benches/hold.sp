@@ -15,9 +15,11 @@ KOSAR hold: top-plate drift over 62.5 us with the DAC in the sampling state, clo
 .param sampled_p={vcm+sign*vref/2} sampled_n={vcm-sign*vref/2}
 .param later_p={swing ? sampled_n : sampled_p} later_n={swing ? sampled_p : sampled_n}
 
-* SAMPLING INSTANT: the eighth falling clock edge after EN, as the controller's first frame has it
+* SAMPLING INSTANT: the eighth falling clock edge after EN, as the controller's first frame has it. EN
+* rises at 2 us, once the pump's kick capacitor has charged from rest.
 .param period=3.90625u
-.param sample={7.5*period + 0.3n}
+.param enable=2u
+.param sample={8.5*period + 0.3n}
 .csparam sample_time={sample}
 
 * SUPPLY AND REFERENCES
@@ -37,7 +39,7 @@ rinn inn_src inn 1k
 * CLOCK at 256 kHz and EN high, so the pump runs through the hold as in a 16 kS/s frame
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 10n 0 11n {vdd})
+ven en_src 0 pwl(0 0 {enable} 0 {enable+1n} {vdd})
 ren en_src en 50
 
 * CONTROLLER OUTPUTS HELD: DAC in the sampling state, comparator idle, SMP high from 20 ns to the
@@ -53,7 +55,7 @@ xcore inp inn vref vcm clk en smp conv spd
 
 * The open top plates and the samplers' stacks of off devices leave the operating point to leakage,
 * which ngspice fails to find at tt and slow. The run starts from rest instead, as at power-up, and the
-* plates track the input for 29 us before the sampling instant.
+* plates track the input for 33 us before the sampling instant.
 .tran 10n {sample+63.2u} 0 50n uic
 .control
 save v(xcore.top_p) v(xcore.top_n) v(xcore.vneg)

@@ -51,11 +51,17 @@ xloaddone ldone done vdd 0 sg13g2_inv_1
 
 .tran 10n 180u 0 50n
 .control
-set pump_supply = ( xm1 xm3 xm5 xm6 xm7 xm11 xm13 xm14 xm17 xm19 xm27 xm28 xm29 xm33 xm35 xm36 xm39 xm41 xm50
-+ xm52 xm54 xm56 )
-foreach device $pump_supply
-  save @n.xadc.xcore.xpump.$device.nsg13_lv_pmos[ids]
-end
+save @n.xadc.xcore.xpump.xm1.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm3.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm5.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm6.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm7.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm11.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm13.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm14.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm17.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm19.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm27.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm28.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm29.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm33.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm35.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm36.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm39.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm41.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm50.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm52.nsg13_lv_pmos[ids]
++ @n.xadc.xcore.xpump.xm54.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm56.nsg13_lv_pmos[ids]
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(vdd) i(vdd) v(vref_src) i(vref) v(vcm_src) i(vcm)
 run
 let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6) gt 0.5)*64
@@ -85,11 +91,31 @@ let vref_charge_slow_cu = -slow_vref_charge/unit_charge
 let vcm_charge_cu = -fast_vcm_charge/2/unit_charge
 print fast_uw slow_uw vcm_fast_uw vcm_slow_uw vref_charge_cu vref_charge_slow_cu vcm_charge_cu
 
-* PUMP SHARE: drain current of every pump PMOS whose source is on VDD (well junctions left out)
+* PUMP SHARE: channel current of every pump PMOS whose source is on VDD, an estimate that leaves out
+* their junction and charging currents
 let pump_current = 0*time
-foreach device $pump_supply
-  let pump_current = pump_current + @n.xadc.xcore.xpump.$device.nsg13_lv_pmos[ids]
-end
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm1.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm3.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm5.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm6.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm7.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm11.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm13.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm14.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm17.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm19.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm27.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm28.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm29.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm33.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm35.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm36.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm39.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm41.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm50.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm52.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm54.nsg13_lv_pmos[ids]
+let pump_current = pump_current + @n.xadc.xcore.xpump.xm56.nsg13_lv_pmos[ids]
 let pump_power = v(vdd)*pump_current
 meas tran slow_pump_energy integ pump_power from=$&slow_start to=$&slow_stop
 meas tran fast_pump_energy integ pump_power from=$&fast_start to=$&fast_stop

@@ -8,7 +8,7 @@ KOSAR DC sweep: six code centres at 250 kS/s, common offset removed
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45
 * trtol and chgtol keep their defaults, since raised they let the latch fall back to its metastable point
-.option method=gear reltol=3e-4 vntol=1e-5 abstol=1e-10
+.option method=gear reltol=3e-4
 
 * CODE CENTRES, odd and even, over 0.8 of full scale
 .param code1=103 code2=298 code3=513 code4=606 code5=777 code6=920
@@ -53,7 +53,7 @@ xload9 l9 d9 vdd 0 sg13g2_inv_1
 xload0 l0 d0 vdd 0 sg13g2_inv_1
 xloaddone ldone done vdd 0 sg13g2_inv_1
 
-.tran 1n 25.2u 0 20n
+.tran 1n 25.2u 0 5n
 .control
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 run

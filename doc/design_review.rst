@@ -5,9 +5,10 @@ The plan was read by reviewers who had no part in it, with the specification, th
 in hand. Each finding below has a failing case worked through by hand, its severity, the fix that is now in the
 design (or the reason for none), and the test or run that covers it. A second reading of the plan added cases
 R1 to R4, and the drawn core added findings 12 to 14. Cases R5 and R6 were found in our own runs, on the
-extracted array and while splitting the switching charge, and R7 while building the model. The gain trim of R5
-changes the architecture and has not yet been through an independent reading. Where a covering run does not exist yet, the row says so and the
-item stands in ``signoff/pending``.
+extracted array and while splitting the switching charge, and R7 while building the model. A third reading
+covered the gain trim of R5, the off-level below VSS, the second supply and power-down, and added findings 16
+to 20; R8 to R10 were found in our own runs while building the off-level. Where a covering run does not exist
+yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +205,68 @@ item stands in ``signoff/pending``.
      - The agreement bench prints the model's charge at code 683 beside the power bench's: 483 Cu*VREF and no
        net VCM charge from the model, 668 and 9.0 from the transistors on the extracted array (CI run of
        2026-12-25); note on the model benches
+   * - 16
+     - Pulling the sampler's gate node to VSS first lets VSS feed VNEG: once the node is below VSS, the VSS
+       device has it as its source and, with its gate back at VSS, passes about 0.5 uA at ff and 85 C against
+       a pump of a few nA.
+     - High
+     - The gate node has one pull-down, the cascode M12 and four stacked NMOS to VNEG. Their gates come from a
+       level shifter between VDD and VNEG inside the sampler, so every NMOS on VNEG sits at VGS = 0 when off.
+       One sampler draws 0.55 nA from VNEG while tracking and 0.75 nA in hold at fast with VNEG at -0.147 V
+       (block bench), against the pump's 25 nA at 16 kS/s.
+     - ``vneg_depth`` (hold deck, 16 kS/s, every corner) and ``vneg_start`` (wake deck, every corner):
+       FIGURES_VNEG; the pump's block bench gives -0.128 V after a 60 fC dump at fast with 14 nA of extra load
+   * - 17
+     - The stress budget missed the bootstrapped node: it reaches VDD + VIN, 2.22 V at fast, and an off
+       pull-down to VNEG would hold 2.40 V.
+     - High
+     - Every pull-down of the gate node sits behind the cascode M12 with its gate at VDD.
+     - ``device_stress`` (hold deck, every device of the p-side sampler and the pump, every corner):
+       FIGURES_STRESS, missed. The node itself is held, but the bootstrap PMOS and the shifter span VDD and
+       VNEG in hold (1.467 V at fast) and their edges pass 1.5 V; three attempts are in the note on device
+       stress, and the row stays pending
+   * - 18
+     - With EN low a gated block's outputs pulled to VSS could close the trim's join while its input switch
+       is on, tying VREF to an input through a trim plate.
+     - High
+     - No header is built yet. With EN low the controller holds SMP high, so JOIN is low and the input
+       switches of the trim plates open only after the join has opened (case R10).
+     - ``powerdown`` prints the input currents with EN low: FIGURES_INPUT
+   * - 19
+     - EN on the reduced second supply would reach VDD gates without a shifter, leaving their PMOS at
+       0.3 to 0.51 V of gate drive.
+     - High
+     - Every VDDD net that reaches a VDD gate goes through a level shifter, with the second supply.
+     - Not built: the converter still runs on one supply; the structural test comes with the shifters
+   * - 20
+     - The long runs did not fit one wave: 13 whole-converter runs on 8 cores, each 14.5 to 20.5 minutes,
+       plus faults aimed at the power deck.
+     - Medium
+     - The lock lists its rows longest run first. The comparator fault moved from the power deck to the one
+       conversion's energy row, the comparator's offset search and the model's Icarus loop take half the
+       time. A looser step and tolerance for the sweep saved 7% and stopped one mismatch seed, so it was
+       withdrawn.
+     - CI time of the clean-clone run in the README: FIGURES_CI
+   * - R8
+     - The one-conversion deck ran at ngspice's default reltol of 1e-3. At the fast corner the latch sat on
+       its metastable point through most high halves, drew 45.5 pJ a frame and read 680 for 682.
+     - Medium
+     - The deck runs at reltol 3e-4 like the sweep: 682 and 15.2 pJ at fast (note on the one-conversion
+       deck's tolerance).
+     - ``convert_error`` at every corner; at fast devices, 85 C and 1.08 V the deck reads 682 (hand run)
+   * - R9
+     - The hold deck on the extracted array cannot resolve a millivolt: with the clock running, the plate held
+       at 0.9 V drifts up to 9.5 mV numerically through the kit's 55 mohm in series with each of the 512
+       units, and the figure changes sign with the solver's tolerance.
+     - High
+     - The hold deck keeps the array and is printed; ``hold_plates`` runs both samplers, the comparator, the
+       phase generator and the pump on two cap_cmim plates a side, which ngspice resolves.
+     - ``hold_drift_plates`` at fast: FIGURES_PLATES; the same copy of the array deck with the units behind
+       55 ohm reads -0.18 and +0.16 mV on the two plates (note on the hold deck's numerical drift)
+   * - R10
+     - The trim plates' input switches closed within tens of picoseconds of the join opening as SMP rose, and
+       with the slower pull-down to VNEG the join closed only 50 ps after the samplers' gates fell.
+     - Medium
+     - The input switches take SMP and SMP delayed (AND and NAND), and the delay is three kit delay gates.
+     - ``trim_margin`` on the one conversion at every corner: FIGURES_TRIM; 0.441 and 1.125 ns at fast
+       devices, 85 C and 1.08 V (hand run)

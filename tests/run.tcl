@@ -137,7 +137,10 @@ foreach line [split [slurp [file join $root build xschem neg_pump.spice]] "\n"] 
     }
 }
 set power [slurp [file join $root benches power.sp]]
-set listed [bench_list $power pump_supply]
+set listed {}
+foreach {match device} [regexp -all -inline -line {^let pump_current = pump_current \+ @n\.xadc\.xcore\.xpump\.(\w+)\.nsg13_lv_pmos\[ids\]$} $power] {
+    lappend listed $device
+}
 check "power bench pump list matches the pump's PMOS on VDD" {$listed eq $supplied && [llength $supplied] > 0} \
     "listed '$listed', netlist '$supplied'"
 

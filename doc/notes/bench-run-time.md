@@ -164,3 +164,11 @@ agreement bench's own sweep, power and three wake runs) still make two waves on 
 not the tolerances, set the sweep's time. Every option that saves more lets the latch fall back to its
 metastable point or moves a code, so splitting the sweep over decks run side by side is still the way to one
 wave.
+
+### The sweep's looser settings withdrawn
+
+In the first whole sign-off run after the pump and the new sampler went in (a clone of commit f8d8af3), the
+sweep on mismatch seed 4 at typical stopped with "timestep too small" at 4.757 us, the last comparison of its
+first frame, so the row had no value. A copy of that run with the sweep's earlier settings (`reltol=3e-4`
+alone and a 5 ns step limit) ran through and read 108, 303, 518, 611, 782 and 925, an offset of +5 LSB and a
+residual of 0. The sweep is back on those settings, and the 7% they saved is given up.

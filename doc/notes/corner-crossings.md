@@ -131,3 +131,30 @@ was not judged here.
   (0.30 LSB) is probably this error as well. We did not try a mend inside the design. Any hold figure taken
   on the full array needs a check against tolerance and step, or a hold bench on a few large cap_cmim
   plates, as the block bench has.
+
+## After the off-level below VSS (2026-12-25)
+
+The pump and the sampler that holds its gates on VNEG changed the hold and the trim's timing, so those
+crossings were run again through `signoff sim` on the converter's benches (schematic blocks, extracted array
+and driver).
+
+| crossing | bench | run | figures | budget | status |
+|---|---|---|---|---|---|
+| 2 | `benches/convert.sp` | `--corner fast --at vdd=1.08` | code 682; trim gaps 0.441 ns at the join and 1.125 ns at the return; 10.7 pJ a frame | 2 LSB; 0.2 ns | met |
+| 2 | `benches/hold_plates.sp` | `--corner fast --at vdd=1.08`, reltol 3e-4 in a copy of its deck | 0.260 LSB held, 0.493 LSB swung | 1 LSB | met |
+| 3 | `benches/hold_plates.sp` | copy of the fast deck with res_wcs and cap_wcs | 0.177 LSB held, 0.220 LSB swung | 1 LSB | met |
+| 1 | `benches/hold_plates.sp` | `--corner slow` | 0.0001 LSB held, 0.0003 LSB swung | 1 LSB | met |
+| 2 | `tb_sampler_track.sp` | copy with mos_ff, cap_bcs, res_bcs, 85 C, 1.08 V, VNEG at -0.15 V | Ron 3.69 to 4.23 kohm, spread x CT 1.56 ns, (1 kohm + Ron_max) x CT 15.1 ns, sine 69.7 dB | 2 ns; 125 ns | met |
+
+- The sampler's on-resistance spread at crossing 2 falls from 3.50 ns to 1.56 ns with the new sampler, as it
+  fell from 1.97 to 0.86 ns at the fast corner (note on sampler hold leakage, attempt 5); which of its changes
+  does it was not separated.
+- The one conversion read 680 at the fast corner and 679 at crossing 2 before it ran at reltol 3e-4; the
+  latch had walked onto its metastable point (note on the one-conversion deck's tolerance). At crossing 2
+  it now reads the ideal code, so the offset seen there was the deck's.
+- At crossing 2 the plates deck at its own reltol of 1e-4 stops with "timestep too small" at the eleventh
+  clock edge of the hold (42.97 us, node inp) in every case; at 3e-4 it runs through.
+- The hold deck on the array is not rerun here: with the clock running it drifts by several millivolts
+  numerically (note on the hold deck's numerical drift), which is also the cause of the cold drift at
+  crossings 1 and 4 above. The same note shows it with runs: the deck's copy with the array's units behind
+  55 ohm reads -0.18 mV where the kit's 55 mohm reads -9.42 mV.
