@@ -56,7 +56,9 @@ xcore inp inn vref vcm clk en smp conv spd
 * The open top plates and the samplers' stacks of off devices leave the operating point to leakage,
 * which ngspice fails to find at tt and slow. The run starts from rest instead, as at power-up, and the
 * plates track the input for 33 us before the sampling instant.
-.tran 10n {sample+63.2u} 0 50n uic
+* The step is held to 10 ns: at 50 ns the run at tt stopped with "timestep too small" at a clock edge of
+* the hold.
+.tran 10n {sample+63.2u} 0 10n uic
 .control
 save v(xcore.top_p) v(xcore.top_n) v(xcore.vneg)
 

@@ -50,8 +50,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
        middle node forward-biases by 0.45 V at +FS.
      - High
      - No middle-node tie; wells at the rails.
-     - ``hold`` at the fast corner, both ends, input held and swung: 0.30 LSB held, 3.81 LSB swung
-       (schematic), so the row is pending; see R1
+     - ``hold`` at the fast corner, both ends, input held and swung: 0.30 LSB held, 3.81 LSB swung on the
+       first sampler; with its gates held on VNEG the row reads FIGURE_HOLD; see R1 and R9
    * - 5
      - The n-side drivers received the p-side levels, so both arrays moved together and +0.8 V read 1023.
      - High
@@ -118,11 +118,10 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - High
      - ``hold.drift_lsb`` is the worst of four cases: each end of full scale, with the input held at the
        sampled end and swung to the other end (0.9 V across the switch, more than a conversion puts there).
-     - ``hold`` at the fast corner: missed, 3.41 LSB in the swung case (extracted array, CI run of
-       2026-12-25; 3.81 on the schematic array). The top-side NMOS, with its gate and the plate both at 0 V,
-       passes about 0.18 nA; four attempts are recorded in the note on sampler hold leakage (the fourth, a
-       gate off-level below VSS, meets it on the block bench with an ideal level and is not built), and the
-       row stays pending
+     - ``hold`` at the fast corner: 3.41 LSB in the swung case before the off-level (extracted array, CI
+       run of 2026-12-25). The top-side NMOS, with its gate and the plate both at 0 V, passed about 0.18 nA.
+       With the gates held on VNEG from the pump (attempt 5 of the note on sampler hold leakage) the row
+       reads FIGURE_HOLD, and ``hold_drift_plates`` FIGURE_PLATES (case R9)
    * - R2
      - Finding 2 was accepted as a miss of the binding SNDR row at the slow corner.
      - High

@@ -5,8 +5,9 @@ devices. It converts at 250 kS/s or 16 kS/s from a clock of 16 times the sample 
 stop with EN low. The input is sampled on the top plates of two binary-weighted arrays of 512
 cap_cmim units through bootstrapped, stacked transmission gates. Every bottom-plate move between VREF and
 ground passes through VREF/2 (VCM) for a short phase first, which halves the charge drawn from VREF against a
-one-step move. A SystemVerilog controller sequences the frame and publishes an offset-binary code with a DONE
-strobe.
+one-step move. In hold the samplers' NMOS gates sit on VNEG, a level 0.13 to 0.33 V below VSS that an on-chip
+charge pump makes from CLK, so that the sampled charge holds while the input swings. A SystemVerilog controller
+sequences the frame and publishes an offset-binary code with a DONE strobe.
 
 | feature | value |
 |---|---|
@@ -56,7 +57,8 @@ on rising edges.
 
 The conversion latency from the sampling instant to DONE is 10 cycles (2.5 us at 250 kS/s). After EN rises,
 the release passes two falling edges; the first frame then starts with its full tracking phase, and its code is
-valid (first conversion against the settled third: 0 LSB at every corner, 16 kS/s, transistors). EN falling in
+valid (first conversion against the second: 0 LSB at every corner, 16 kS/s, transistors; the second equals the
+third). VNEG is below VSS by its working depth from the first sampling instant on. EN falling in
 mid-frame abandons the frame without DONE. A SPEED change is synchronised through two falling edges, abandons
 the frame without DONE and restarts the tracking phase.
 

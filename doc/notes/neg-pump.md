@@ -62,13 +62,13 @@ and `iload` values changed and the include given an absolute path (no kit resist
 resistor corner has no effect). The static load is 0.5 nA at typical and slow and 2 nA at fast and at the fast
 crossing. A 60 fC dump (both samplers together) falls at every 16th clock cycle, starting at the 8th after EN. The
 bench takes about 3 minutes.
-The fast copy, for example, was made from the project's root and run by
+The fast copy, for example, was made from the project's root ($ROOT) into a scratch folder ($SCRATCH) and run by
 
 ```
 sed -e 's/mos_tt/mos_ff/; s/cap_typ/cap_bcs/; s/vdd=1.2 iload=0.5n/vdd=1.32 iload=2n/; s/.temp 27/.temp 85/' \
     -e "s#../../build/xschem/neg_pump.spice#$PWD/build/xschem/neg_pump.spice#" \
-    blocks/neg_pump/tb_neg_pump.sp > /tmp/pump-scratch/h_fast.sp
-cd /tmp/pump-scratch && SPICE_USERINIT_DIR=/work/main/build/spice ngspice -b h_fast.sp
+    blocks/neg_pump/tb_neg_pump.sp > $SCRATCH/h_fast.sp
+cd $SCRATCH && SPICE_USERINIT_DIR=$ROOT/build/spice ngspice -b h_fast.sp
 ```
 
 | figure | limit | tt | slow | fast | ff, 85 C, 1.08 V | ss, -40 C, 1.32 V |
