@@ -51,7 +51,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - High
      - No middle-node tie; wells at the rails.
      - ``hold`` at the fast corner, both ends, input held and swung: 0.30 LSB held, 3.81 LSB swung on the
-       first sampler; with its gates held on VNEG the row reads FIGURE_HOLD; see R1 and R9
+       first sampler; with its gates held on VNEG the row reads 0.34 LSB at fast (CI run of commit 3a2f9d5); see R1 and R9
    * - 5
      - The n-side drivers received the p-side levels, so both arrays moved together and +0.8 V read 1023.
      - High
@@ -121,7 +121,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - ``hold`` at the fast corner: 3.41 LSB in the swung case before the off-level (extracted array, CI
        run of 2026-12-25). The top-side NMOS, with its gate and the plate both at 0 V, passed about 0.18 nA.
        With the gates held on VNEG from the pump (attempt 5 of the note on sampler hold leakage) the row
-       reads FIGURE_HOLD, and ``hold_drift_plates`` FIGURE_PLATES (case R9)
+       reads 0.34 LSB at fast (CI run of commit 3a2f9d5), and ``hold_drift_plates`` 0.29 LSB (case R9)
    * - R2
      - Finding 2 was accepted as a miss of the binding SNDR row at the slow corner.
      - High
@@ -214,14 +214,14 @@ yet, the row says so and the item stands in ``signoff/pending``.
        One sampler draws 0.55 nA from VNEG while tracking and 0.75 nA in hold at fast with VNEG at -0.147 V
        (block bench), against the pump's 25 nA at 16 kS/s.
      - ``vneg_depth`` (hold deck, 16 kS/s, every corner) and ``vneg_start`` (wake deck, every corner):
-       FIGURES_VNEG; the pump's block bench gives -0.128 V after a 60 fC dump at fast with 14 nA of extra load
+       213, 194 and 135 mV over the hold (hand run at tt, CI run of 3a2f9d5 at slow and fast) and 213, 201 and 145 mV at the first sampling instant; the pump's block bench gives -0.128 V just after a 60 fC dump at fast, and -0.126 V under 14 nA of static load
    * - 17
      - The stress budget missed the bootstrapped node: it reaches VDD + VIN, 2.22 V at fast, and an off
        pull-down to VNEG would hold 2.40 V.
      - High
      - Every pull-down of the gate node sits behind the cascode M12 with its gate at VDD.
      - ``device_stress`` (hold deck, every device of the p-side sampler and the pump, every corner):
-       FIGURES_STRESS, missed. The node itself is held, but the bootstrap PMOS and the shifter span VDD and
+       1.68, 1.61 and 1.72 V at tt, slow and fast (hand run at tt, CI run of 3a2f9d5), missed. The node itself is held, but the bootstrap PMOS and the shifter span VDD and
        VNEG in hold (1.467 V at fast) and their edges pass 1.5 V; three attempts are in the note on device
        stress, and the row stays pending
    * - 18
@@ -230,7 +230,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - High
      - No header is built yet. With EN low the controller holds SMP high, so JOIN is low and the input
        switches of the trim plates open only after the join has opened (case R10).
-     - ``powerdown`` prints the input currents with EN low: FIGURES_INPUT
+     - ``powerdown`` prints the input currents with EN low: 6.0 nA into each input at the fast corner, with SMP high and the join open (CI run of commit 3a2f9d5)
    * - 19
      - EN on the reduced second supply would reach VDD gates without a shifter, leaving their PMOS at
        0.3 to 0.51 V of gate drive.
@@ -245,7 +245,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
        conversion's energy row, the comparator's offset search and the model's Icarus loop take half the
        time. A looser step and tolerance for the sweep saved 7% and stopped one mismatch seed, so it was
        withdrawn.
-     - CI time of the clean-clone run in the README: FIGURES_CI
+     - CI time of the clean-clone run in the README: 40.0 minutes and 247 CPU-minutes on commit 3a2f9d5
    * - R8
      - The one-conversion deck ran at ngspice's default reltol of 1e-3. At the fast corner the latch sat on
        its metastable point through most high halves, drew 45.5 pJ a frame and read 680 for 682.
@@ -260,12 +260,12 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - High
      - The hold deck keeps the array and is printed; ``hold_plates`` runs both samplers, the comparator, the
        phase generator and the pump on two cap_cmim plates a side, which ngspice resolves.
-     - ``hold_drift_plates`` at fast: FIGURES_PLATES; the same copy of the array deck with the units behind
+     - ``hold_drift_plates`` at fast: 0.29 LSB (CI run of commit 3a2f9d5); the same copy of the array deck with the units behind
        55 ohm reads -0.18 and +0.16 mV on the two plates (note on the hold deck's numerical drift)
    * - R10
      - The trim plates' input switches closed within tens of picoseconds of the join opening as SMP rose, and
        with the slower pull-down to VNEG the join closed only 50 ps after the samplers' gates fell.
      - Medium
      - The input switches take SMP and SMP delayed (AND and NAND), and the delay is three kit delay gates.
-     - ``trim_margin`` on the one conversion at every corner: FIGURES_TRIM; 0.441 and 1.125 ns at fast
+     - ``trim_margin`` on the one conversion at every corner: 0.408, 0.554 and 0.316 ns at tt, slow and fast (CI run of commit 3a2f9d5); 0.441 and 1.125 ns at fast
        devices, 85 C and 1.08 V (hand run)

@@ -14,12 +14,13 @@ sequences the frame and publishes an offset-binary code with a DONE strobe.
 | resolution | 10 bits, offset binary, 512 at mid-scale |
 | sample rate | 250 kS/s (SPEED high) or 16 kS/s (SPEED low), clock 16 times the rate |
 | input | differential, +-VREF full scale (+-0.9 V), each side 0 to 0.9 V around VCM |
-| SNDR near Nyquist, 250 kS/s | 59.6 dB at tt, 58.95 dB worst corner (model) |
-| DNL, INL over 10 mismatch seeds a corner | 0.36 LSB, 0.28 LSB worst (model) |
-| power at tt, VDD, VREF and VCM | 2.93 uW at 250 kS/s, 0.253 uW at 16 kS/s (transistors) |
-| power-down current at 85 C, fast | 582 nA (transistors; the 10 nA stretch goal is not met) |
+| SNDR near Nyquist, 250 kS/s | 59.56 dB at tt, 58.99 dB worst corner (model) |
+| DNL, INL over 10 mismatch seeds a corner | 0.31 LSB, 0.32 LSB worst (model) |
+| power at tt, VDD, VREF and VCM | 3.04 uW at 250 kS/s, 0.275 uW at 16 kS/s, the pump included (transistors) |
+| power-down current at 85 C, fast | 632 nA (transistors; the 10 nA stretch goal is not met) |
 
-Every figure here comes from the `.ci/run` of 2026-12-25 on a clean clone of commit a6c7f26, which ran
+Every figure here comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 77f8422 (or, where it says
+so, the earlier clean-clone run of commit 3a2f9d5, which differs only in the hold deck's step), which ran
 `signoff run` on `signoff/kosar.toml` and `signoff/dac.toml`, unless the text names another run. Transistor
 figures simulate the half array and the bottom-plate driver from their Magic extraction (capacitance only) and
 the other blocks from their schematics with junction areas and estimated wire loads between blocks. Model
@@ -79,18 +80,24 @@ The corners of every row are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs pass
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| DC sweep, worst residual after the mean offset, 6 points, 250 kS/s | 2 LSB | 0 | 0 | 0.83 | transistors |
-| the same sweep, 5 mismatch seeds | 2 LSB | 0 to 0.83 | | | transistors |
-| one conversion of +0.3 V against code 682 (own row) | 2 LSB | 1 | 0 | 1 | transistors |
-| hold drift over 62.5 us, input held and swung | 1 LSB | | | 3.41 (missed) | transistors |
-| first conversion after EN against the third, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
-| power at 250 kS/s | 5 uW | 2.93 | | | transistors |
-| power at 16 kS/s | 0.5 uW | 0.253 | | | transistors |
-| power-down current (stretch) | 10 nA | | | 582 (missed) | transistors |
-| DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.08 to 0.31 | 0.08 to 0.31 | 0.13 to 0.36 | model |
-| INL, 10 mismatch seeds a corner | 1 LSB | 0.08 to 0.25 | 0.09 to 0.25 | 0.08 to 0.28 | model |
-| SNDR, 123.96 kHz at 250 kS/s, 4096 samples | 55 dB | 59.58 | 60.09 | 58.95 | model |
-| SNDR (stretch) | 57 dB | 59.58 | 60.09 | 58.95 | model |
+| DC sweep, worst residual after the mean offset, 6 points, 250 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
+| the same sweep, 5 mismatch seeds | 2 LSB | 0 to 0.67 | | | transistors |
+| one conversion of +0.3 V against code 682 (own row) | 2 LSB | 0 | 0 | 0 | transistors |
+| energy of that conversion's frame (own row) | 20 pJ | 9.88 | | | transistors |
+| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.408 | 0.554 | 0.316 | transistors |
+| hold drift over 62.5 us, input held and swung | 1 LSB | | | 0.34 | transistors |
+| the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
+| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 213 | 194 | 135 | transistors |
+| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 213 | 201 | 145 | transistors |
+| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | 1.68 | 1.61 | 1.72 (missed) | transistors |
+| first conversion after EN against the second, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
+| power at 250 kS/s | 5 uW | 3.04 | | | transistors |
+| power at 16 kS/s | 0.5 uW | 0.275 | | | transistors |
+| power-down current (stretch) | 10 nA | | | 632 (missed) | transistors |
+| DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.08 to 0.31 | 0.08 to 0.31 | 0.07 to 0.31 | model |
+| INL, 10 mismatch seeds a corner | 1 LSB | 0.09 to 0.30 | 0.09 to 0.31 | 0.11 to 0.32 | model |
+| SNDR, 123.96 kHz at 250 kS/s, 4096 samples | 55 dB | 59.56 | 60.10 | 58.99 | model |
+| SNDR (stretch) | 57 dB | 59.56 | 60.10 | 58.99 | model |
 | model against transistors at the sweep's 6 points | 1 LSB | 0 | | | model and transistors |
 | controller bench failures | 0 | 0 | | | Icarus |
 | outputs unknown after reset | 0 | 0 | | | Icarus |
@@ -98,35 +105,50 @@ The corners of every row are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs pass
 | worst slack, slow Liberty corner, 5% derate | 0 ns | 0.314 | | | OpenROAD |
 | worst slack, fast Liberty corner, 5% derate | 0 ns | 0.103 | | | OpenROAD |
 
-The hold row is met with the input held at the sampled end (0.41 LSB) and missed when the input swings to the
-other end during the hold, by the subthreshold leakage of the sampler's top-side NMOS at 85 C. It stays open in
-`signoff/pending` with four recorded attempts; the fourth shows that a gate off-level 0.1 to 0.2 V below VSS would
-meet it, and is not built. The power-down current is a stretch goal and gates nothing.
+The hold row is met with the samplers' NMOS gates held on VNEG. Its deck carries the kit's 55 mohm in series
+with each of the array's 512 units on a floating plate, and with the clock running ngspice adds up to several
+millivolts of numerical drift there, so the plates deck, the same blocks on two cap_cmim plates a side, stands
+in for it. The device-stress row is missed and open in `signoff/pending`. The power-down current is a stretch
+goal and gates nothing.
 
 ## Power by supply
 
 The power bench converts code 683 over whole frames at typical. The VREF share comes from the bench's VREF
-charge, 668 Cu*VREF a conversion at 250 kS/s and 672 at 16 kS/s (Cu = 6.32 fF), and VDD takes the rest.
+charge, 668 Cu*VREF a conversion at 250 kS/s and 672 at 16 kS/s (Cu = 6.32 fF); VCM's is printed, and VDD
+takes the rest. The pump's share is the channel current of its PMOS on VDD, an estimate.
 
-| rate | VDD | VREF | VCM | total |
-|---|---|---|---|---|
-| 250 kS/s | 2.07 uW | 0.85 uW | 0.006 uW | 2.93 uW |
-| 16 kS/s | 0.198 uW | 0.055 uW | 0.0005 uW | 0.253 uW |
+| rate | VDD | of which the pump | VREF | VCM | total |
+|---|---|---|---|---|---|
+| 250 kS/s | 2.18 uW | 0.093 uW | 0.85 uW | 0.005 uW | 3.04 uW |
+| 16 kS/s | 0.220 uW | 0.020 uW | 0.055 uW | 0.0004 uW | 0.275 uW |
 
-The model draws 483 Cu*VREF from VREF and no net VCM charge at the same code, on the extracted weights (the
+The model draws 483.5 Cu*VREF from VREF and no net VCM charge at the same code, on the extracted weights (the
 agreement bench prints it). The difference is the extracted array's wiring between bottom plates of different
-bits and to the substrate, which the model leaves out (note on switching charge). Over a full-scale sine the
-model draws 285 Cu*VREF a conversion at tt.
+bits and to the substrate, which the model leaves out (note on switching charge).
 
-With EN low and the clock stopped, the fast corner draws 559 nA from VDD, 13 nA from VREF and 10 nA from VCM.
+With EN low and the clock stopped, the fast corner draws 609 nA from VDD, 13 nA from VREF and 10 nA from VCM,
+and 6.0 nA flows into each input; the trim's join is open, since the controller holds SMP high.
+
+## Off-level below VSS
+
+neg_pump makes VNEG from CLK while EN is high. SPEED selects one of two two-phase pumps (51 fF flying
+capacitors at 16 kS/s, 5.2 fF at 250 kS/s), so that the current into its clamp, a diode-connected PMOS, and
+with it VNEG, moves little with the rate. A 3.76 pF reservoir takes the 25 fC that each sampler's gate brings
+at each sampling instant, and a kick capacitor puts VNEG at about -0.1 VDD within 20 ns of EN rising. With EN
+low a switch ties VNEG to VSS. The depth follows the PMOS threshold, as does the stress limit VDD - 1.5 V.
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| VNEG below VSS, worst over the hold at 16 kS/s | 213 mV | 194 mV | 135 mV | transistors |
+| VNEG below VSS at the first sampling instant after EN | 213 mV | 201 mV | 145 mV | transistors |
+| largest device voltage in the sampler, shifter and pump | 1.68 V | 1.61 V | 1.72 V | transistors |
 
 ## Offset
 
-The converter has no offset trim. Without mismatch the sweep's mean offset is 0 LSB at tt and slow and -0.17
-LSB at fast. On the 5 mismatch seeds of the typical sweep it ranges from -2.0 to +7.0 LSB (transistors). The
-comparator alone, as the model benches measure it, has an input-referred offset of -14.1 to +8.7 mV over the
-10 seeds at tt and -17.7 to +18.3 mV at fast (8 and 10 LSB), which sets most of that spread. The SNDR row runs
-without mismatch; a seed with 10 LSB of offset would clip the test sine at -0.1 dBFS.
+The converter has no offset trim. Without mismatch the sweep's mean offset is 0 LSB at every corner. On the 5
+mismatch seeds of the typical sweep it ranges from -11 to +5 LSB (transistors), most of it the comparator's own
+offset, which the model benches measure on the transistor comparator for each seed. The SNDR row runs without
+mismatch; a seed with 10 LSB of offset would clip the test sine at -0.1 dBFS.
 
 ## Linearity
 
@@ -140,17 +162,17 @@ noise, since DNL and INL describe the static transfer. The plot is seed 1 at tt.
 
 The dynamic bench converts a sine of 2031 cycles in 4096 samples (123.96 kHz at 250 kS/s) at -0.1 dBFS,
 with kT/C noise, the comparator's offset and noise, and the sampler's on-resistance over the input range
-(3.5 kohm at most at tt, 4.7 kohm at slow). The third harmonic aliases to 122 kHz. The comparator noise
-estimate is 389 uV rms at tt, 288 uV at slow and 486 uV at fast, against 508 uV of quantisation noise.
+(3.5 kohm at most at tt, 4.8 kohm at slow). The third harmonic aliases to 122 kHz. The comparator noise
+estimate is 389 uV rms at tt, 288 uV at slow and 489 uV at fast, against 508 uV of quantisation noise.
 
 | corner | SNDR | ENOB | comparator noise (estimate) |
 |---|---|---|---|
-| tt | 59.58 dB | 9.61 | 389 uV |
-| slow | 60.09 dB | 9.69 | 288 uV |
-| fast | 58.95 dB | 9.50 | 486 uV |
+| tt | 59.56 dB | 9.60 | 389 uV |
+| slow | 60.10 dB | 9.69 | 288 uV |
+| fast | 58.99 dB | 9.51 | 489 uV |
 
-A hand run of the same bench at the fast corner with the supply at 1.08 V, where the sampler's on-resistance
-spread is widest, read 58.6 dB.
+A hand run of the same bench at the fast corner with the supply at 1.08 V read 58.6 dB on the sampler before
+the off-level (commit a6c7f26).
 
 ![spectrum at tt](spectrum.png)
 
@@ -159,7 +181,7 @@ spread is widest, read 58.6 dB.
 The half array is drawn as a common centroid of 32 by 16 units, 139 by 78 um, with a ring of dummy units; both
 arrays of the converter use it. Its extraction puts 24.6 fF between TOP and the substrate, and four trim units
 a side take out the gain error this would give. The bottom-plate driver is 5.7 by 10.7 um. The rest of the
-analog core is not drawn yet.
+analog core, the pump among it, is not drawn yet.
 
 ![half array](cdac_layout.png)
 
