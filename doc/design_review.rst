@@ -51,7 +51,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - High
      - No middle-node tie; wells at the rails.
      - ``hold`` at the fast corner, both ends, input held and swung: 0.30 LSB held, 3.81 LSB swung on the
-       first sampler; with its gates held on VNEG the row reads 0.34 LSB at fast (CI run of commit 3a2f9d5); see R1 and R9
+       first sampler; with its gates held on VNEG the row reads 0.74 LSB at fast (CI run of commit 77f8422); see R1 and R9
    * - 5
      - The n-side drivers received the p-side levels, so both arrays moved together and +0.8 V read 1023.
      - High
@@ -121,7 +121,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - ``hold`` at the fast corner: 3.41 LSB in the swung case before the off-level (extracted array, CI
        run of 2026-12-25). The top-side NMOS, with its gate and the plate both at 0 V, passed about 0.18 nA.
        With the gates held on VNEG from the pump (attempt 5 of the note on sampler hold leakage) the row
-       reads 0.34 LSB at fast (CI run of commit 3a2f9d5), and ``hold_drift_plates`` 0.29 LSB (case R9)
+       reads 0.74 LSB at fast (CI run of commit 77f8422), and ``hold_drift_plates`` 0.29 LSB (case R9)
    * - R2
      - Finding 2 was accepted as a miss of the binding SNDR row at the slow corner.
      - High
@@ -214,14 +214,14 @@ yet, the row says so and the item stands in ``signoff/pending``.
        One sampler draws 0.55 nA from VNEG while tracking and 0.75 nA in hold at fast with VNEG at -0.147 V
        (block bench), against the pump's 25 nA at 16 kS/s.
      - ``vneg_depth`` (hold deck, 16 kS/s, every corner) and ``vneg_start`` (wake deck, every corner):
-       213, 194 and 135 mV over the hold (hand run at tt, CI run of 3a2f9d5 at slow and fast) and 213, 201 and 145 mV at the first sampling instant; the pump's block bench gives -0.128 V just after a 60 fC dump at fast, and -0.126 V under 14 nA of static load
+       213, 194 and 135 mV over the hold and 213, 201 and 145 mV at the first sampling instant at tt, slow and fast (CI runs of commits 77f8422 and 3a2f9d5); the pump's block bench gives -0.128 V just after a 60 fC dump at fast, and -0.126 V under 14 nA of static load
    * - 17
      - The stress budget missed the bootstrapped node: it reaches VDD + VIN, 2.22 V at fast, and an off
        pull-down to VNEG would hold 2.40 V.
      - High
      - Every pull-down of the gate node sits behind the cascode M12 with its gate at VDD.
      - ``device_stress`` (hold deck, every device of the p-side sampler and the pump, every corner):
-       1.68, 1.61 and 1.72 V at tt, slow and fast (hand run at tt, CI run of 3a2f9d5), missed. The node itself is held, but the bootstrap PMOS and the shifter span VDD and
+       1.68, 1.61 and 1.72 V at tt, slow and fast (CI run of commit 77f8422), missed. The node itself is held, but the bootstrap PMOS and the shifter span VDD and
        VNEG in hold (1.467 V at fast) and their edges pass 1.5 V; three attempts are in the note on device
        stress, and the row stays pending
    * - 18
@@ -245,7 +245,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
        conversion's energy row, the comparator's offset search and the model's Icarus loop take half the
        time. A looser step and tolerance for the sweep saved 7% and stopped one mismatch seed, so it was
        withdrawn.
-     - CI time of the clean-clone run in the README: 40.0 minutes and 247 CPU-minutes on commit 3a2f9d5
+     - CI time of the clean-clone run in the README: 40.0 minutes and 247 CPU-minutes on commit 3a2f9d5, 52.8 minutes and 292 CPU-minutes on commit 77f8422
    * - R8
      - The one-conversion deck ran at ngspice's default reltol of 1e-3. At the fast corner the latch sat on
        its metastable point through most high halves, drew 45.5 pJ a frame and read 680 for 682.
@@ -260,7 +260,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - High
      - The hold deck keeps the array and is printed; ``hold_plates`` runs both samplers, the comparator, the
        phase generator and the pump on two cap_cmim plates a side, which ngspice resolves.
-     - ``hold_drift_plates`` at fast: 0.29 LSB (CI run of commit 3a2f9d5); the same copy of the array deck with the units behind
+     - ``hold_drift_plates`` at fast: 0.29 LSB (CI run of commit 77f8422); the same copy of the array deck with the units behind
        55 ohm reads -0.18 and +0.16 mV on the two plates (note on the hold deck's numerical drift)
    * - R10
      - The trim plates' input switches closed within tens of picoseconds of the join opening as SMP rose, and

@@ -43,7 +43,7 @@ from block simulations at its own corner and seed; their comparator noise is an 
 | one conversion of +0.3 V against code 682 (own row) | 2 LSB | 0 | 0 | 0 | transistors | met |
 | energy of that conversion's frame (own row) | 20 pJ | 9.88 | | | transistors | met |
 | trim break-before-make, smaller gap (own row) | 0.2 ns | 0.408 | 0.554 | 0.316 | transistors | met |
-| hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 0.34 | transistors | met, figure numerically uncertain |
+| hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 0.74 | transistors | met, figure numerically uncertain |
 | the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors | met |
 | VNEG below VSS, worst over the hold, 16 kS/s (own row) | 100 mV | 213 | 194 | 135 | transistors | met |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 213 | 201 | 145 | transistors | met |
@@ -143,7 +143,7 @@ Converter benches and the drawn core's benches are in `benches/` and are run by 
 block benches sit beside their schematics and are run by hand at the corner written in them. Converter bench
 times are wall-clock from the clean-clone CI run of commit 3a2f9d5, with up to eight runs sharing eight cores
 (the hold deck's times are from that run, at a 50 ns step; at 10 ns it runs longer); block bench times are hand
-runs on one thread. That whole `.ci/run` took 40.0 minutes and 247 CPU-minutes of user time, and the run of commit 77f8422 was still to be timed, against
+runs on one thread. That whole `.ci/run` took 40.0 minutes and 247 CPU-minutes of user time, and the run of commit 77f8422 52.8 minutes and 292 CPU-minutes, against
 the 30 minutes and 200 CPU-minutes it aims at (`signoff/pending`). The sweep deck is over the ten minutes asked
 of a transistor run.
 

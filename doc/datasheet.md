@@ -85,7 +85,7 @@ The corners of every row are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs pass
 | one conversion of +0.3 V against code 682 (own row) | 2 LSB | 0 | 0 | 0 | transistors |
 | energy of that conversion's frame (own row) | 20 pJ | 9.88 | | | transistors |
 | trim break-before-make, smaller gap (own row) | 0.2 ns | 0.408 | 0.554 | 0.316 | transistors |
-| hold drift over 62.5 us, input held and swung | 1 LSB | | | 0.34 | transistors |
+| hold drift over 62.5 us, input held and swung | 1 LSB | | | 0.74 | transistors |
 | the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
 | VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 213 | 194 | 135 | transistors |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 213 | 201 | 145 | transistors |
