@@ -5,7 +5,7 @@ KOSAR is a 10-bit differential SAR ADC, hard IP for IHP SG13G2 on sg13_lv device
 input is sampled on the top plates of two binary-weighted cap_cmim arrays through bootstrapped, stacked
 transmission gates. Every bottom-plate move between VREF and ground passes through VREF/2 (VCM) for a short
 phase first, which roughly halves the charge drawn from VREF. In hold the samplers' NMOS gates sit on VNEG,
-0.12 to 0.33 V below VSS, from a charge pump clocked by CLK, so that the top-side device stays off when the
+0.13 to 0.33 V below VSS, from a charge pump clocked by CLK, so that the top-side device stays off when the
 input swings. The half array and its driver are drawn in Magic, and every converter bench simulates them
 extracted.
 
