@@ -5,7 +5,7 @@ KOSAR hold: top-plate drift over 62.5 us with the DAC in the sampling state, clo
 .include $ROOT/build/cells.spice
 .include sg13g2_stdcell.spice
 .include $ROOT/blocks/kosar_core/kosar_core.spice
-.param vdd=1.2 vref=0.9 vcm=0.45
+.param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
 .option method=gear reltol=1e-4
 
 * CASE: sign of the sampled end, and whether the input then swings to the other end
@@ -24,6 +24,7 @@ KOSAR hold: top-plate drift over 62.5 us with the DAC in the sampling state, clo
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
 vvss vss 0 0
 vref vref_src 0 {vref}
 rref vref_src vref 100
@@ -37,21 +38,21 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * CLOCK at 256 kHz and EN high, so the pump runs through the hold as in a 16 kS/s frame
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+vclk clk_src 0 pulse(0 {vddd} 0 1n 1n {period/2-1n} {period})
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 {enable} 0 {enable+1n} {vdd})
+ven en_src 0 pwl(0 0 {enable} 0 {enable+1n} {vddd})
 ren en_src en 50
 
 * CONTROLLER OUTPUTS HELD: DAC in the sampling state, comparator idle, SMP high from 20 ns to the
 * sampling instant
-vsmp smp 0 pwl(0 0 20n 0 21n {vdd} {sample} {vdd} {sample+1n} 0)
+vsmp smp 0 pwl(0 0 20n 0 21n {vddd} {sample} {vddd} {sample+1n} 0)
 vconv conv 0 0
 vspd spd 0 0
-vhigh high 0 {vdd}
+vhigh high 0 {vddd}
 xcore inp inn vref vcm clk en smp conv spd
 + 0 high 0 0 0 0 0 0 0 0
 + high 0 0 0 0 0 0 0 0 0
-+ outp outn vdd vss kosar_core
++ outp outn vdd vddd vss kosar_core
 
 * The open top plates and the samplers' stacks of off devices leave the operating point to leakage,
 * which ngspice fails to find at tt and slow. The run starts from rest instead, as at power-up, and the
@@ -88,17 +89,17 @@ set gates = ( xcore.xsamp_p.gate xcore.smpb xcore.xsamp_p.gate xcore.smpb xcore.
 + xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level
 + xcore.smp_buf xcore.smp_buf xcore.smp_buf xcore.xsamp_p.track_level xcore.xsamp_p.track_level
 + xcore.xsamp_p.track_level xcore.xsamp_p.track_level xcore.smpb xcore.smpb xcore.smpb xcore.xsamp_p.hold_level
-+ xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level en en xcore.spd_buf xcore.spd_buf
-+ clk en xcore.xpump.spd_n clk en xcore.xpump.spd_n xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k
++ xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.en_buf xcore.en_buf xcore.spd_buf xcore.spd_buf
++ xcore.clk_buf xcore.en_buf xcore.xpump.spd_n xcore.clk_buf xcore.en_buf xcore.xpump.spd_n xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k
 + xcore.xpump.phase_n_16k xcore.xpump.running xcore.xpump.phase_n_16k xcore.xpump.running
 + xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k xcore.xpump.phase_16k xcore.xpump.phase_16k
 + xcore.xpump.gate2_16k xcore.xpump.gate1_16k xcore.xpump.gate2_16k xcore.xpump.gate1_16k xcore.xpump.gate1_16k
-+ xcore.xpump.gate2_16k clk en xcore.spd_buf clk en xcore.spd_buf xcore.xpump.phase_n_250k
++ xcore.xpump.gate2_16k xcore.clk_buf xcore.en_buf xcore.spd_buf xcore.clk_buf xcore.en_buf xcore.spd_buf xcore.xpump.phase_n_250k
 + xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k xcore.xpump.running xcore.xpump.phase_n_250k
 + xcore.xpump.running xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k xcore.xpump.phase_250k
 + xcore.xpump.phase_250k xcore.xpump.gate2_250k xcore.xpump.gate1_250k xcore.xpump.gate2_250k
 + xcore.xpump.gate1_250k xcore.xpump.gate1_250k xcore.xpump.gate2_250k xcore.vneg xcore.xpump.en_n
-+ xcore.xpump.en_n xcore.xpump.kick_n xcore.xpump.kick_n xcore.xpump.kick xcore.xpump.kick en en xcore.xpump.tie )
++ xcore.xpump.en_n xcore.xpump.kick_n xcore.xpump.kick_n xcore.xpump.kick xcore.xpump.kick xcore.en_buf xcore.en_buf xcore.xpump.tie )
 set sources = ( xcore.xsamp_p.mid xcore.xsamp_p.mid xcore.top_p xcore.top_p vdd xcore.xsamp_p.boost
 + xcore.xsamp_p.boost xcore.xsamp_p.base vss xcore.xsamp_p.base xcore.xsamp_p.base xcore.xsamp_p.gate_stack
 + xcore.xsamp_p.pull1 xcore.xsamp_p.pull2 xcore.xsamp_p.pull3 xcore.vneg vdd xcore.xsamp_p.hold_up
@@ -109,7 +110,7 @@ set sources = ( xcore.xsamp_p.mid xcore.xsamp_p.mid xcore.top_p xcore.top_p vdd 
 + xcore.xpump.stack1_250k xcore.xpump.stack2_250k vss vdd vss vdd vdd xcore.xpump.stack3_250k vss vdd vss vdd
 + vss vss vss vss vss xcore.vneg xcore.vneg vss vdd vss vdd vss vdd vss vdd xcore.vneg xcore.vneg )
 
-save v(clk) v(en) v(inp) v(vdd) v(xcore.smp_buf) v(xcore.smpb) v(xcore.spd_buf) v(xcore.top_p) v(xcore.vneg)
+save v(xcore.clk_buf) v(xcore.en_buf) v(inp) v(vdd) v(xcore.smp_buf) v(xcore.smpb) v(xcore.spd_buf) v(xcore.top_p) v(xcore.vneg)
 + v(xcore.xpump.drive1_16k) v(xcore.xpump.drive1_250k) v(xcore.xpump.drive2_16k) v(xcore.xpump.drive2_250k)
 + v(xcore.xpump.en_n) v(xcore.xpump.gate1_16k) v(xcore.xpump.gate1_250k) v(xcore.xpump.gate2_16k)
 + v(xcore.xpump.gate2_250k) v(xcore.xpump.gate_plate_16k) v(xcore.xpump.gate_plate_250k) v(xcore.xpump.kick)

@@ -6,7 +6,7 @@ KOSAR power: integer frames at 16 kS/s, then at 250 kS/s after a rate change mid
 .include sg13g2_stdcell.spice
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
-.param vdd=1.2 vref=0.9 vcm=0.45
+.param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
 .option method=gear reltol=3e-4
 
 * INPUT: centre of code 683
@@ -17,6 +17,7 @@ KOSAR power: integer frames at 16 kS/s, then at 250 kS/s after a rate change mid
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
 vref vref_src 0 {vref}
 rref vref_src vref 100
 vcm vcm_src 0 {vcm}
@@ -25,13 +26,13 @@ rcm vcm_src vcm 100
 * CLOCK: 256 kHz, then 4 MHz from 162.5 us, in the low half of cycle 5 of the third frame
 * SPEED rises with the clock change, as a user raising the rate would do it.
 .param switch=162.5u
-vslow slow 0 pulse(0 {vdd} 0 1n 1n 1.95213u 3.90625u)
-vfast fast 0 pulse(0 {vdd} {switch+125n} 1n 1n 124n 250n)
+vslow slow 0 pulse(0 {vddd} 0 1n 1n 1.95213u 3.90625u)
+vfast fast 0 pulse(0 {vddd} {switch+125n} 1n 1n 124n 250n)
 bclk clk_src 0 v = time < switch ? v(slow) : v(fast)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 3.25u 0 3.251u {vdd})
+ven en_src 0 pwl(0 0 3.25u 0 3.251u {vddd})
 ren en_src en 50
-vspeed speed_src 0 pwl(0 0 {switch} 0 {switch+1n} {vdd})
+vspeed speed_src 0 pwl(0 0 {switch} 0 {switch+1n} {vddd})
 rspeed speed_src speed 50
 
 * INPUT through 1 kohm a side
@@ -41,13 +42,13 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * CONVERTER
-xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 kosar_adc
+xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd vddd 0 kosar_adc
 * The controller's reset reaches SMP at the first falling clock edge, so the top plates
 * float at the operating point; they start at VCM.
 .ic v(xadc.xcore.top_p)={vcm} v(xadc.xcore.top_n)={vcm}
-xload9 l9 d9 vdd 0 sg13g2_inv_1
-xload0 l0 d0 vdd 0 sg13g2_inv_1
-xloaddone ldone done vdd 0 sg13g2_inv_1
+xload9 l9 d9 vddd 0 sg13g2_inv_1
+xload0 l0 d0 vddd 0 sg13g2_inv_1
+xloaddone ldone done vddd 0 sg13g2_inv_1
 
 .tran 10n 180u 0 50n
 .control
@@ -63,12 +64,18 @@ save @n.xadc.xcore.xpump.xm1.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm3.nsg13_lv
 + @n.xadc.xcore.xpump.xm50.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm52.nsg13_lv_pmos[ids]
 + @n.xadc.xcore.xpump.xm54.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm56.nsg13_lv_pmos[ids]
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(vdd) i(vdd) v(vref_src) i(vref) v(vcm_src) i(vcm)
+save v(vddd) i(vddd)
 run
 let code = (v(d9) gt 0.5)*512 + (v(d8) gt 0.5)*256 + (v(d7) gt 0.5)*128 + (v(d6) gt 0.5)*64
 + + (v(d5) gt 0.5)*32 + (v(d4) gt 0.5)*16 + (v(d3) gt 0.5)*8 + (v(d2) gt 0.5)*4
 + + (v(d1) gt 0.5)*2 + (v(d0) gt 0.5)
-let drawn = -(v(vdd)*i(vdd) + v(vref_src)*i(vref) + v(vcm_src)*i(vcm))
+let drawn = -(v(vdd)*i(vdd) + v(vref_src)*i(vref) + v(vcm_src)*i(vcm) + v(vddd)*i(vddd))
 let drawn_vcm = -v(vcm_src)*i(vcm)
+* VDDD feeds the shifters' input side and the buffers on VDDD, and counts in the total; the controller
+* itself runs in d_cosim, and its power comes from the flow script.
+let drawn_vddd = -v(vddd)*i(vddd)
+let drawn_vdd = -v(vdd)*i(vdd)
+let drawn_vref = -v(vref_src)*i(vref)
 
 * FRAMES: slow between DONE 1 and 2, fast between DONE 4 and 6, counted from the rising edges
 meas tran slow_start when v(done)=0.5 rise=1
@@ -79,6 +86,12 @@ meas tran slow_energy integ drawn from=$&slow_start to=$&slow_stop
 meas tran fast_energy integ drawn from=$&fast_start to=$&fast_stop
 meas tran slow_energy_vcm integ drawn_vcm from=$&slow_start to=$&slow_stop
 meas tran fast_energy_vcm integ drawn_vcm from=$&fast_start to=$&fast_stop
+meas tran slow_energy_vdd integ drawn_vdd from=$&slow_start to=$&slow_stop
+meas tran fast_energy_vdd integ drawn_vdd from=$&fast_start to=$&fast_stop
+meas tran slow_energy_vref integ drawn_vref from=$&slow_start to=$&slow_stop
+meas tran fast_energy_vref integ drawn_vref from=$&fast_start to=$&fast_stop
+meas tran slow_energy_vddd integ drawn_vddd from=$&slow_start to=$&slow_stop
+meas tran fast_energy_vddd integ drawn_vddd from=$&fast_start to=$&fast_stop
 meas tran slow_vref_charge integ i(vref) from=$&slow_start to=$&slow_stop
 meas tran fast_vref_charge integ i(vref) from=$&fast_start to=$&fast_stop
 meas tran fast_vcm_charge integ i(vcm) from=$&fast_start to=$&fast_stop
@@ -86,10 +99,17 @@ let slow_uw = slow_energy/(slow_stop - slow_start)*1e6
 let fast_uw = fast_energy/(fast_stop - fast_start)*1e6
 let vcm_slow_uw = slow_energy_vcm/(slow_stop - slow_start)*1e6
 let vcm_fast_uw = fast_energy_vcm/(fast_stop - fast_start)*1e6
+let vdd_slow_uw = slow_energy_vdd/(slow_stop - slow_start)*1e6
+let vdd_fast_uw = fast_energy_vdd/(fast_stop - fast_start)*1e6
+let vref_slow_uw = slow_energy_vref/(slow_stop - slow_start)*1e6
+let vref_fast_uw = fast_energy_vref/(fast_stop - fast_start)*1e6
+let vddd_slow_uw = slow_energy_vddd/(slow_stop - slow_start)*1e6
+let vddd_fast_uw = fast_energy_vddd/(fast_stop - fast_start)*1e6
 let vref_charge_cu = -fast_vref_charge/2/unit_charge
 let vref_charge_slow_cu = -slow_vref_charge/unit_charge
 let vcm_charge_cu = -fast_vcm_charge/2/unit_charge
-print fast_uw slow_uw vcm_fast_uw vcm_slow_uw vref_charge_cu vref_charge_slow_cu vcm_charge_cu
+print fast_uw slow_uw vdd_fast_uw vdd_slow_uw vref_fast_uw vref_slow_uw
+print vcm_fast_uw vcm_slow_uw vddd_fast_uw vddd_slow_uw vref_charge_cu vref_charge_slow_cu vcm_charge_cu
 
 * PUMP SHARE: channel current of every pump PMOS whose source is on VDD, an estimate that leaves out
 * their junction and charging currents

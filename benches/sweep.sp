@@ -6,7 +6,7 @@ KOSAR DC sweep: six code centres at 250 kS/s, common offset removed
 .include sg13g2_stdcell.spice
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
-.param vdd=1.2 vref=0.9 vcm=0.45
+.param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
 * trtol and chgtol keep their defaults, since raised they let the latch fall back to its metastable point
 .option method=gear reltol=3e-4
 
@@ -20,6 +20,7 @@ KOSAR DC sweep: six code centres at 250 kS/s, common offset removed
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
 vref vref_src 0 {vref}
 rref vref_src vref 100
 vcm vcm_src 0 {vcm}
@@ -27,11 +28,11 @@ rcm vcm_src vcm 100
 
 * CLOCK AND CONTROLS, 1 ns edges
 * EN rises 15 ns before a falling edge, so the first DONE comes at 4.875 us and one every 4 us after.
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 124n 250n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 609n 0 610n {vdd})
+ven en_src 0 pwl(0 0 609n 0 610n {vddd})
 ren en_src en 50
-vspeed speed_src 0 {vdd}
+vspeed speed_src 0 {vddd}
 rspeed speed_src speed 50
 
 * INPUT, stepped just after each DONE, through 1 kohm a side
@@ -45,13 +46,13 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * CONVERTER, outputs loaded by a kit gate each
-xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 kosar_adc
+xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd vddd 0 kosar_adc
 * The controller's reset reaches SMP at the first falling clock edge, so the top plates
 * float at the operating point; they start at VCM.
 .ic v(xadc.xcore.top_p)={vcm} v(xadc.xcore.top_n)={vcm}
-xload9 l9 d9 vdd 0 sg13g2_inv_1
-xload0 l0 d0 vdd 0 sg13g2_inv_1
-xloaddone ldone done vdd 0 sg13g2_inv_1
+xload9 l9 d9 vddd 0 sg13g2_inv_1
+xload0 l0 d0 vddd 0 sg13g2_inv_1
+xloaddone ldone done vddd 0 sg13g2_inv_1
 
 .tran 1n 25.2u 0 5n
 .control

@@ -6,7 +6,7 @@ KOSAR wake: first conversion after EN against the second, at 16 kS/s
 .include sg13g2_stdcell.spice
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
-.param vdd=1.2 vref=0.9 vcm=0.45
+.param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
 .option method=gear reltol=3e-4
 
 * INPUT: centre of code 683
@@ -16,6 +16,7 @@ KOSAR wake: first conversion after EN against the second, at 16 kS/s
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
 vref vref_src 0 {vref}
 rref vref_src vref 100
 vcm vcm_src 0 {vcm}
@@ -23,9 +24,9 @@ rcm vcm_src vcm 100
 
 * CLOCK 256 kHz, SPEED low, EN low for 20 us
 * EN rises 1.3 us after a falling edge, well away from both clock edges.
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 1.95213u 3.90625u)
+vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 1.95213u 3.90625u)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 20u 0 20.001u {vdd})
+ven en_src 0 pwl(0 0 20u 0 20.001u {vddd})
 ren en_src en 50
 vspeed speed 0 0
 
@@ -36,17 +37,19 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * CONVERTER
-xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 kosar_adc
+xadc inp inn vref vcm clk en speed d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd vddd 0 kosar_adc
 * The controller's reset reaches SMP at the first falling clock edge, so the top plates
 * float at the operating point; they start at VCM.
 .ic v(xadc.xcore.top_p)={vcm} v(xadc.xcore.top_n)={vcm}
-xload9 l9 d9 vdd 0 sg13g2_inv_1
-xload0 l0 d0 vdd 0 sg13g2_inv_1
-xloaddone ldone done vdd 0 sg13g2_inv_1
+xload9 l9 d9 vddd 0 sg13g2_inv_1
+xload0 l0 d0 vddd 0 sg13g2_inv_1
+xloaddone ldone done vddd 0 sg13g2_inv_1
 
 * The second conversion already equals the third at every corner (683 at all three, sign-off run of
 * 2026-12-25 on a clone of commit f8d8af3), so the run stops after the second.
-.tran 10n 160u 0 50n
+* The step is held to 10 ns: at 50 ns the run at slow stopped with "timestep too small" at a clock edge
+* of the second frame, as the hold deck did at tt.
+.tran 10n 160u 0 10n
 .control
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(xadc.smp) v(xadc.xcore.vneg)
 run

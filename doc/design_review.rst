@@ -7,7 +7,8 @@ design (or the reason for none), and the test or run that covers it. A second re
 R1 to R4, and the drawn core added findings 12 to 14. Cases R5 and R6 were found in our own runs, on the
 extracted array and while splitting the switching charge, and R7 while building the model. A third reading
 covered the gain trim of R5, the off-level below VSS, the second supply and power-down, and added findings 16
-to 20; R8 to R10 were found in our own runs while building the off-level. Where a covering run does not exist
+to 20; R8 to R10 were found in our own runs while building the off-level, and R11 to R13 while building the
+second supply. Where a covering run does not exist
 yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -235,8 +236,10 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - EN on the reduced second supply would reach VDD gates without a shifter, leaving their PMOS at
        0.3 to 0.51 V of gate drive.
      - High
-     - Every VDDD net that reaches a VDD gate goes through a level shifter, with the second supply.
-     - Not built: the converter still runs on one supply; the structural test comes with the shifters
+     - Every VDDD net that reaches a VDD gate (SMP, CONV, SPD, LVL[9:0], MID[9:0], EN and CLK) goes through a
+       level_shift leaf in kosar_core; the decisions reach the controller through buffers on VDDD.
+     - ``tests/run.tcl`` lists every VDD gate input of kosar_core driven from a VDDD net and fails on any; a
+       patched copy with phase_gen on the unshifted CLK is caught. ``power_16k`` with VDDD at tt (RUN19)
    * - 20
      - The long runs did not fit one wave: 13 whole-converter runs on 8 cores, each 14.5 to 20.5 minutes,
        plus faults aimed at the power deck.
@@ -245,7 +248,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
        conversion's energy row, the comparator's offset search and the model's Icarus loop take half the
        time. A looser step and tolerance for the sweep saved 7% and stopped one mismatch seed, so it was
        withdrawn.
-     - CI time of the clean-clone run in the README: 40.0 minutes and 247 CPU-minutes on commit 3a2f9d5, 52.8 minutes and 292 CPU-minutes on commit 77f8422
+     - CI time of the clean-clone run in the README: 40.0 minutes and 247 CPU-minutes on commit 3a2f9d5, 52.8 minutes and 292 CPU-minutes on commit 77f8422; the CI run of commit 08c6cb3 failed after 57.8 minutes, and a second clean clone lost the slow sweep to
+       signoff's 30-minute time-out (case R13)
    * - R8
      - The one-conversion deck ran at ngspice's default reltol of 1e-3. At the fast corner the latch sat on
        its metastable point through most high halves, drew 45.5 pJ a frame and read 680 for 682.
@@ -269,3 +273,26 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - The input switches take SMP and SMP delayed (AND and NAND), and the delay is three kit delay gates.
      - ``trim_margin`` on the one conversion at every corner: 0.408, 0.554 and 0.316 ns at tt, slow and fast (CI run of commit 3a2f9d5); 0.441 and 1.125 ns at fast
        devices, 85 C and 1.08 V (hand run)
+   * - R11
+     - Behind the shifters, PH1 rose after LVL had moved (0.87 against 0.86 ns after the clock edge at
+       typical), so the plate passed straight to its new rail before the VCM phase: 110 Cu of net VCM charge
+       a conversion against -0.9 before.
+     - Medium
+     - PH1 takes CLK through a short kit delay gate after its shifter and LVL passes three delay gates, so PH1
+       rises after MID has fallen from the last move and before LVL moves (note on the two-step order).
+     - ``two_step_order`` on the one conversion at every corner (RUNR11)
+   * - R12
+     - With every register behind a clock gate, Verilator's two-state start left the registers of shut gates
+       at their power-up value: the first frame after EN at 16 kS/s kept SMP low and read 1023 for 683.
+     - High
+     - Every gate also opens while the synchronised enable is low, so the clocked reset branch loads each
+       register (note on the controller's power).
+     - ``first_conversion`` on the wake bench at every corner (RUNR12); the controller's d_cosim deck at
+       256 kHz gives the ungated timing exactly
+   * - R13
+     - The sweep at the slow corner took 25 of the 30 minutes that signoff allows a run, and the CI run
+       of commit 08c6cb3 failed; the shifters add a third to the core's devices.
+     - High
+     - ``patience = 2`` gives every run 60 minutes; the wake deck's step is held to 10 ns after it stopped
+       with "timestep too small" at slow (note on bench run time).
+     - CI time per bench in the README (RUN13)

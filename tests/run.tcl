@@ -32,6 +32,7 @@ set ports {
     phase_gen  {CLK CONV SPD CLKC PH1 VDD VSS}
     trim_switch {IN BT BIT SMP SMPB JOIN JOINB VDD VSS}
     neg_pump   {CLK SPD EN VNEG VDD VSS}
+    level_shift {IN OUT OUTB VDDD VDD VSS}
 }
 foreach {cell expected} $ports {
     set path [file join $root build xschem $cell.spice]
@@ -123,7 +124,7 @@ foreach drain [bench_list $hold drains] gate [bench_list $hold gates] source [be
 }
 set wanted [concat \
     [expected_terminals sampler xsamp_p {IN inp TOP xcore.top_p SMP xcore.smp_buf SMPB xcore.smpb VNEG xcore.vneg VDD vdd VSS vss}] \
-    [expected_terminals neg_pump xpump {CLK clk SPD xcore.spd_buf EN en VNEG xcore.vneg VDD vdd VSS vss}]]
+    [expected_terminals neg_pump xpump {CLK xcore.clk_buf SPD xcore.spd_buf EN xcore.en_buf VNEG xcore.vneg VDD vdd VSS vss}]]
 check "hold bench stress list matches the sampler and pump netlists" {$listed eq $wanted && [llength $wanted] > 0} \
     "[expr {[llength $listed]/3}] devices listed, [expr {[llength $wanted]/3}] in the netlists"
 
@@ -143,6 +144,97 @@ foreach {match device} [regexp -all -inline -line {^let pump_current = pump_curr
 }
 check "power bench pump list matches the pump's PMOS on VDD" {$listed eq $supplied && [llength $supplied] > 0} \
     "listed '$listed', netlist '$supplied'"
+
+# SUPPLY DOMAINS
+# The controller and the pins CLK, EN and SPEED are on VDDD. A VDDD level on a VDD gate leaves its PMOS
+# conducting, so every such net must pass a level shifter before it reaches a VDD gate.
+set kit_ports [dict create]
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+foreach line [split [slurp [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] "\n"] {
+    if {[regexp -nocase {^\.subckt (sg13g2_\w+) (.*)$} $line -> cell pins]} {
+        dict set kit_ports $cell [string toupper [string trim $pins]]
+    }
+}
+# Gate inputs and driven outputs of our leaves; the rest of their pins are analog or supplies.
+set leaf_pins {
+    sampler     {{SMP SMPB} {}}
+    bp_driver   {{LVL MID PH1} {}}
+    comparator  {{CLKC} {OUTP OUTN}}
+    phase_gen   {{CLK CONV SPD} {CLKC PH1}}
+    trim_switch {{SMP SMPB JOIN JOINB} {}}
+    neg_pump    {{CLK SPD EN} {}}
+    level_shift {{} {OUT OUTB}}
+}
+# Returns "instance net" for every VDD gate input on a VDDD net of a kosar_core netlist.
+proc domain_faults {text vddd_ports} {
+    global kit_ports leaf_pins ports
+    set domain [dict create]
+    foreach net $vddd_ports { dict set domain [string tolower $net] VDDD }
+    set instances {}
+    foreach line [split [string map {"\n+" " "} $text] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] < 0} { lappend nodes $word }
+        }
+        set cell [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        if {[dict exists $kit_ports $cell]} {
+            set pins [dict get $kit_ports $cell]
+            set outputs {X Y Q Q_N GCLK}
+            set inputs {}
+            foreach pin $pins {
+                if {$pin ni $outputs && $pin ni {VDD VSS}} { lappend inputs $pin }
+            }
+        } elseif {[dict exists $leaf_pins $cell]} {
+            set pins [dict get $ports $cell]
+            lassign [dict get $leaf_pins $cell] inputs outputs
+        } else {
+            continue
+        }
+        set map [dict create]
+        foreach pin $pins node $nodes { dict set map $pin [string tolower $node] }
+        set supply [expr {[dict exists $map VDD] ? [string toupper [dict get $map VDD]] : ""}]
+        lappend instances [list [lindex $words 0] $cell $map $supply $inputs $outputs]
+    }
+    # Outputs take their driver's supply; shifters drive VDD nets.
+    foreach instance $instances {
+        lassign $instance name cell map supply inputs outputs
+        foreach pin $outputs {
+            if {[dict exists $map $pin]} { dict set domain [dict get $map $pin] $supply }
+        }
+    }
+    set faults {}
+    foreach instance $instances {
+        lassign $instance name cell map supply inputs outputs
+        if {$supply ne "VDD"} continue
+        foreach pin $inputs {
+            set net [dict get $map $pin]
+            if {[dict exists $domain $net] && [dict get $domain $net] eq "VDDD"} {
+                lappend faults "$name.$pin $net"
+            }
+        }
+    }
+    return $faults
+}
+set vddd_ports {CLK EN SMP CONV SPD LVL9 LVL8 LVL7 LVL6 LVL5 LVL4 LVL3 LVL2 LVL1 LVL0
+    MID9 MID8 MID7 MID6 MID5 MID4 MID3 MID2 MID1 MID0}
+set faults [domain_faults $core $vddd_ports]
+check "kosar_core: no VDD gate input on a VDDD net" {[llength $faults] == 0} "$faults"
+
+# A deliberate slip in a copy: phase_gen clocked from the unshifted CLK.
+set patched [file join $scratch kosar_core_unshifted_clock.spice]
+file copy -force [file join $root blocks kosar_core kosar_core.spice] $patched
+exec patch -s $patched [file join $root tests cases kosar_core_unshifted_clock.patch]
+set faults [domain_faults [string map {"\n+" " "} [slurp $patched]] $vddd_ports]
+check "kosar_core with phase_gen on the unshifted CLK is caught" {[lsearch -glob $faults xphase.CLK*] >= 0} "$faults"
+
+set adc [slurp [file join $root blocks kosar_adc kosar_adc.spice]]
+check "kosar_adc bridges drive VDDD levels" {[regexp -line {^\.model ctrl_output dac_bridge .*out_high=\{vddd\}} $adc]
+    && [regexp -line {^\.model ctrl_input adc_bridge in_low=\{vddd/2\} in_high=\{vddd/2\}} $adc]} "bridge levels are not VDDD"
+check "kosar_adc output buffers on VDDD" {[regexp -all -line {^xbd\w+ \S+ \S+ VDDD VSS sg13g2_buf_1$} $adc] == 11} \
+    "[regexp -all -line {^xbd\w+ \S+ \S+ VDDD VSS sg13g2_buf_1$} $adc] of 11 buffers on VDDD"
 
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

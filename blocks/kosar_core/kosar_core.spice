@@ -1,71 +1,112 @@
 .subckt kosar_core VINP VINN VREF VCM CLK EN SMP CONV SPD
 + LVL9 LVL8 LVL7 LVL6 LVL5 LVL4 LVL3 LVL2 LVL1 LVL0
 + MID9 MID8 MID7 MID6 MID5 MID4 MID3 MID2 MID1 MID0
-+ OUTP OUTN VDD VSS
++ OUTP OUTN VDD VDDD VSS
 
-* CONTROLLER OUTPUT BUFFERS
-* The inverters make the n-side levels and SMPB, one gate delay off the true outputs. Buffered nets
-* carry a _buf suffix, since ngspice folds case and would join them to the ports.
-* LVL goes through a delay gate, about 0.35 ns at typical, so that MID has selected VCM in every
-* driver before its level moves. With a plain buffer the new rail device turned on for a few hundred
-* picoseconds at each two-step move, and VREF and VCM paid for the glitch.
-xbsmp smp_buf SMP VDD VSS sg13g2_buf_2
-xismp smpb SMP VDD VSS sg13g2_inv_2
-xbconv conv_buf CONV VDD VSS sg13g2_buf_1
-xbspd spd_buf SPD VDD VSS sg13g2_buf_1
+* LEVEL SHIFTERS
+* The controller, CLK and EN are on VDDD, so every one of their nets that reaches a VDD gate is shifted
+* first: at VDDD on a VDD gate the PMOS would sit at VSG = VDD - VDDD, 0.51 V at 0.81 and 1.32 V, and conduct.
+* The shifters make SMPB and the complements on VDD. Shifted nets carry a _buf suffix, since ngspice folds
+* case and would join them to the ports.
+xls_clk CLK clk_buf clk_n VDDD VDD VSS level_shift
+xdclk clk_late clk_buf VDD VSS sg13g2_dlygate4sd1_1
+xls_en EN en_buf en_n VDDD VDD VSS level_shift
+* SMP and SMPB drive both samplers, the trim switches and the join logic, so they keep the buffers of
+* drive 2 that took them before; both follow the shifter by one buffer and stay aligned.
+xls_smp SMP smp_s smpb_s VDDD VDD VSS level_shift
+xbsmp smp_buf smp_s VDD VSS sg13g2_buf_2
+xbsmpb smpb smpb_s VDD VSS sg13g2_buf_2
+xls_conv CONV conv_buf conv_n VDDD VDD VSS level_shift
+xls_spd SPD spd_buf spd_n VDDD VDD VSS level_shift
 * The trim plates join their bits only after three delay gates, about 1 ns, when the sampler is
 * open; the join ends as soon as SMP rises. The samplers' gates reach VNEG through a stack of
 * narrow devices and fall about 0.6 ns after SMP, so two gates left the join 50 ps behind them.
-xdsmp1 smp_late1 SMP VDD VSS sg13g2_dlygate4sd3_1
+xdsmp1 smp_late1 smp_buf VDD VSS sg13g2_dlygate4sd3_1
 xdsmp2 smp_late2 smp_late1 VDD VSS sg13g2_dlygate4sd3_1
 xdsmp3 smp_late smp_late2 VDD VSS sg13g2_dlygate4sd3_1
-xnjoin join SMP smp_late VDD VSS sg13g2_nor2_1
+xnjoin join smp_buf smp_late VDD VSS sg13g2_nor2_1
 xijoin joinb join VDD VSS sg13g2_inv_1
 * The trim plates return to the input only after SMP has been high for the same three delay gates,
 * so the join is open first. Switched by SMP itself, the input switch closed within tens of
 * picoseconds of the join opening, and the bit's driver could reach the input.
-xatrack track SMP smp_late VDD VSS sg13g2_and2_1
-xntrack trackb SMP smp_late VDD VSS sg13g2_nand2_1
-xdlvl9 lvl_buf9 LVL9 VDD VSS sg13g2_dlygate4sd3_1
+xatrack track smp_buf smp_late VDD VSS sg13g2_and2_1
+xntrack trackb smp_buf smp_late VDD VSS sg13g2_nand2_1
+* A driver sends its plate to VCM while MID and PH1 are both high. PH1 must therefore rise after MID has
+* fallen from the last move and before LVL moves. MID comes from the controller through its shifter, PH1
+* from CLK through its shifter, a short delay gate and phase_gen, and LVL through its shifter and three delay
+* gates, so PH1 sits inside the window at every corner. With LVL one gate behind MID and CLK straight into
+* phase_gen, the new rail device turned on for a few hundred picoseconds at each two-step move, and VREF and
+* VCM paid for the glitch; the shifters moved PH1 and MID apart again (note on the two-step order).
+xls_lvl9 LVL9 lvl_s9 lvl_n9 VDDD VDD VSS level_shift
+xdlvl9 lvl_d9 lvl_s9 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl9b lvl_e9 lvl_d9 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl9c lvl_buf9 lvl_e9 VDD VSS sg13g2_dlygate4sd3_1
 xilvl9 lvlb9 lvl_buf9 VDD VSS sg13g2_inv_1
-xbmid9 mid_buf9 MID9 VDD VSS sg13g2_buf_1
-xdlvl8 lvl_buf8 LVL8 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid9 MID9 mid_buf9 mid_n9 VDDD VDD VSS level_shift
+xls_lvl8 LVL8 lvl_s8 lvl_n8 VDDD VDD VSS level_shift
+xdlvl8 lvl_d8 lvl_s8 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl8b lvl_e8 lvl_d8 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl8c lvl_buf8 lvl_e8 VDD VSS sg13g2_dlygate4sd3_1
 xilvl8 lvlb8 lvl_buf8 VDD VSS sg13g2_inv_1
-xbmid8 mid_buf8 MID8 VDD VSS sg13g2_buf_1
-xdlvl7 lvl_buf7 LVL7 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid8 MID8 mid_buf8 mid_n8 VDDD VDD VSS level_shift
+xls_lvl7 LVL7 lvl_s7 lvl_n7 VDDD VDD VSS level_shift
+xdlvl7 lvl_d7 lvl_s7 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl7b lvl_e7 lvl_d7 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl7c lvl_buf7 lvl_e7 VDD VSS sg13g2_dlygate4sd3_1
 xilvl7 lvlb7 lvl_buf7 VDD VSS sg13g2_inv_1
-xbmid7 mid_buf7 MID7 VDD VSS sg13g2_buf_1
-xdlvl6 lvl_buf6 LVL6 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid7 MID7 mid_buf7 mid_n7 VDDD VDD VSS level_shift
+xls_lvl6 LVL6 lvl_s6 lvl_n6 VDDD VDD VSS level_shift
+xdlvl6 lvl_d6 lvl_s6 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl6b lvl_e6 lvl_d6 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl6c lvl_buf6 lvl_e6 VDD VSS sg13g2_dlygate4sd3_1
 xilvl6 lvlb6 lvl_buf6 VDD VSS sg13g2_inv_1
-xbmid6 mid_buf6 MID6 VDD VSS sg13g2_buf_1
-xdlvl5 lvl_buf5 LVL5 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid6 MID6 mid_buf6 mid_n6 VDDD VDD VSS level_shift
+xls_lvl5 LVL5 lvl_s5 lvl_n5 VDDD VDD VSS level_shift
+xdlvl5 lvl_d5 lvl_s5 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl5b lvl_e5 lvl_d5 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl5c lvl_buf5 lvl_e5 VDD VSS sg13g2_dlygate4sd3_1
 xilvl5 lvlb5 lvl_buf5 VDD VSS sg13g2_inv_1
-xbmid5 mid_buf5 MID5 VDD VSS sg13g2_buf_1
-xdlvl4 lvl_buf4 LVL4 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid5 MID5 mid_buf5 mid_n5 VDDD VDD VSS level_shift
+xls_lvl4 LVL4 lvl_s4 lvl_n4 VDDD VDD VSS level_shift
+xdlvl4 lvl_d4 lvl_s4 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl4b lvl_e4 lvl_d4 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl4c lvl_buf4 lvl_e4 VDD VSS sg13g2_dlygate4sd3_1
 xilvl4 lvlb4 lvl_buf4 VDD VSS sg13g2_inv_1
-xbmid4 mid_buf4 MID4 VDD VSS sg13g2_buf_1
-xdlvl3 lvl_buf3 LVL3 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid4 MID4 mid_buf4 mid_n4 VDDD VDD VSS level_shift
+xls_lvl3 LVL3 lvl_s3 lvl_n3 VDDD VDD VSS level_shift
+xdlvl3 lvl_d3 lvl_s3 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl3b lvl_e3 lvl_d3 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl3c lvl_buf3 lvl_e3 VDD VSS sg13g2_dlygate4sd3_1
 xilvl3 lvlb3 lvl_buf3 VDD VSS sg13g2_inv_1
-xbmid3 mid_buf3 MID3 VDD VSS sg13g2_buf_1
-xdlvl2 lvl_buf2 LVL2 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid3 MID3 mid_buf3 mid_n3 VDDD VDD VSS level_shift
+xls_lvl2 LVL2 lvl_s2 lvl_n2 VDDD VDD VSS level_shift
+xdlvl2 lvl_d2 lvl_s2 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl2b lvl_e2 lvl_d2 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl2c lvl_buf2 lvl_e2 VDD VSS sg13g2_dlygate4sd3_1
 xilvl2 lvlb2 lvl_buf2 VDD VSS sg13g2_inv_1
-xbmid2 mid_buf2 MID2 VDD VSS sg13g2_buf_1
-xdlvl1 lvl_buf1 LVL1 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid2 MID2 mid_buf2 mid_n2 VDDD VDD VSS level_shift
+xls_lvl1 LVL1 lvl_s1 lvl_n1 VDDD VDD VSS level_shift
+xdlvl1 lvl_d1 lvl_s1 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl1b lvl_e1 lvl_d1 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl1c lvl_buf1 lvl_e1 VDD VSS sg13g2_dlygate4sd3_1
 xilvl1 lvlb1 lvl_buf1 VDD VSS sg13g2_inv_1
-xbmid1 mid_buf1 MID1 VDD VSS sg13g2_buf_1
-xdlvl0 lvl_buf0 LVL0 VDD VSS sg13g2_dlygate4sd3_1
+xls_mid1 MID1 mid_buf1 mid_n1 VDDD VDD VSS level_shift
+xls_lvl0 LVL0 lvl_s0 lvl_n0 VDDD VDD VSS level_shift
+xdlvl0 lvl_d0 lvl_s0 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl0b lvl_e0 lvl_d0 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl0c lvl_buf0 lvl_e0 VDD VSS sg13g2_dlygate4sd3_1
 xilvl0 lvlb0 lvl_buf0 VDD VSS sg13g2_inv_1
-xbmid0 mid_buf0 MID0 VDD VSS sg13g2_buf_1
+xls_mid0 MID0 mid_buf0 mid_n0 VDDD VDD VSS level_shift
 
 * PHASES
-xphase CLK conv_buf spd_buf clkc ph1 VDD VSS phase_gen
+xphase clk_late conv_buf spd_buf clkc ph1 VDD VSS phase_gen
 
 * SAMPLERS
 * In hold their NMOS gates sit on VNEG, below VSS, so that the top-side device stays off when the
 * input swings to the other end of the range.
 xsamp_p VINP top_p smp_buf smpb vneg VDD VSS sampler
 xsamp_n VINN top_n smp_buf smpb vneg VDD VSS sampler
-xpump CLK spd_buf EN vneg VDD VSS neg_pump
+xpump clk_buf spd_buf en_buf vneg VDD VSS neg_pump
 
 * ARRAYS
 xdac_p top_p bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bpt8 bpt7 VSS cdac
@@ -107,8 +148,10 @@ xdrv_nd lvlb9 mid_buf9 VDD bnd VREF VCM VDD VSS bp_driver
 
 * COMPARATOR
 xcomp top_p top_n clkc outp_raw outn_raw VDD VSS comparator
-xboutp OUTP outp_raw VDD VSS sg13g2_buf_1
-xboutn OUTN outn_raw VDD VSS sg13g2_buf_1
+* The decisions reach the controller through buffers on VDDD. Their inputs swing to VDD, which leaves
+* the PMOS off at VSG below zero, and no device passes 1.32 V.
+xboutp OUTP outp_raw VDDD VSS sg13g2_buf_1
+xboutn OUTN outn_raw VDDD VSS sg13g2_buf_1
 
 * WIRE LOADS, ESTIMATED
 * The arrays and drivers are simulated from their extracted layouts, which hold the buses over the array.
@@ -136,8 +179,8 @@ xwbn0 bn0 VSS cparasitic c=2f
 xwbpd bpd VSS cparasitic c=2f
 xwbnd bnd VSS cparasitic c=2f
 * clocks and control
-xwclk CLK VSS cparasitic c=10f
-xwen EN VSS cparasitic c=5f
+xwclk clk_buf VSS cparasitic c=10f
+xwen en_buf VSS cparasitic c=5f
 xwvneg vneg VSS cparasitic c=10f
 xwclkc clkc VSS cparasitic c=15f
 xwph1 ph1 VSS cparasitic c=30f

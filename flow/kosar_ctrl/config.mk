@@ -14,9 +14,11 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 holds on the clock too, for the leaf clusters and the root alike.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Every clock net keeps within the Liberty fanout limit of 8 by design (one inverter, then clock gates),
+# so no tree is built: buffers on the ungated net would toggle every cycle. CTS only meets the port net,
+# which drives the inverter alone.
+export CTS_ARGS    = -clk_nets CLK
+export PRE_CTS_TCL = $(DESIGN_DIR)/pre_cts.tcl
 
 # Port delays follow the built tree, so timing is repaired in POST_CTS_TCL after the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1

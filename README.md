@@ -6,16 +6,19 @@ input is sampled on the top plates of two binary-weighted cap_cmim arrays throug
 transmission gates. Every bottom-plate move between VREF and ground passes through VREF/2 (VCM) for a short
 phase first, which roughly halves the charge drawn from VREF. In hold the samplers' NMOS gates sit on VNEG,
 0.13 to 0.33 V below VSS, from a charge pump clocked by CLK, so that the top-side device stays off when the
-input swings. The half array and its driver are drawn in Magic, and every converter bench simulates them
-extracted.
+input swings. The controller and the pins CLK, EN, SPEED, D and DONE are on a second supply, VDDD (0.81 to
+0.99 V), and every VDDD net that reaches a VDD gate passes a level shifter. The half array and its driver are
+drawn in Magic, and every converter bench simulates them extracted.
 
 ```
  VINP --1k-+- sampler --TOP_P--+-- cdac (C8..C0, CD; BT8, BT7) <== bp_driver x10 <==+
            +- trim_switch x2 --'                                                   | LVL, LVLB, MID, PH1
-                               +--> comparator --OUTP/OUTN (held)--> kosar_ctrl (SystemVerilog)
-                               |        ^ CLKC                 ^ CLK EN SPEED | SMP CONV SPD D[9:0] DONE
- VINN --1k-+- sampler --TOP_N--+-- cdac (C8..C0, CD; BT8, BT7) <== bp_driver x10 <==+
-           +- trim_switch x2 --'
+                               +--> comparator --OUTP/OUTN--+                      |
+                               |        ^ CLKC              |  buffers on VDDD    level_shift x25, VDDD to VDD
+ VINN --1k-+- sampler --TOP_N--+-- cdac (C8..C0, CD; BT8, BT7) <== bp_driver x10 <==+   ^ SMP CONV SPD LVL MID CLK EN
+           +- trim_switch x2 --'                            v                          |
+                                          kosar_ctrl on VDDD (SystemVerilog) ----------+
+                                          ^ CLK EN SPEED               | D[9:0] DONE
                                    phase_gen: CLK, CONV, SPD -> CLKC, PH1
                                    neg_pump:  CLK, SPD, EN -> VNEG (both samplers' hold level)
 ```
@@ -114,12 +117,13 @@ last `signoff run` of `signoff/kosar.toml` (`SPEC=` names another run's spec fol
 | VINP, VINN | in | differential input, 0 to 0.9 V a side around VCM, through 1 kohm a side |
 | VREF | in | 0.9 V reference |
 | VCM | in | VREF/2, the middle level of the two-step switching |
-| CLK | in | 16 times the sample rate: 4 MHz at 250 kS/s, 256 kHz at 16 kS/s |
-| EN | in | low: power-down, controller reset, D and DONE cleared |
-| SPEED | in | high: 250 kS/s timing (short PH1); low: 16 kS/s |
-| D[9:0] | out | offset-binary code, 512 at mid-scale, valid while DONE is high |
-| DONE | out | high for one clock cycle when a new code is loaded |
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | in, VDDD | 16 times the sample rate: 4 MHz at 250 kS/s, 256 kHz at 16 kS/s |
+| EN | in, VDDD | low: power-down, controller reset, D and DONE cleared |
+| SPEED | in, VDDD | high: 250 kS/s timing (short PH1); low: 16 kS/s |
+| D[9:0] | out, VDDD | offset-binary code, 512 at mid-scale, valid while DONE is high |
+| DONE | out, VDDD | high for one clock cycle when a new code is loaded |
+| VDD, VSS | supply | 1.08 to 1.32 V, the analog core |
+| VDDD | supply | 0.81 to 0.99 V (0.9 V typical), the controller and the digital pins |
 
 ## Blocks
 
@@ -132,8 +136,9 @@ last `signoff run` of `signoff/kosar.toml` (`SPEC=` names another run's spec fol
 | trim_switch | `blocks/trim_switch/trim_switch.sch` | a trim plate on the input while SMP is high, on its bit once JOIN rises |
 | comparator | `blocks/comparator/comparator.sch` | PMOS-input integrating preamplifier, NMOS latch, output latch held through CLKC low |
 | phase_gen | `blocks/phase_gen/phase_gen.sch` | CLKC = CLK and CONV, PH1 pulse after each falling edge |
-| kosar_core | `blocks/kosar_core/kosar_core.spice` | both samplers and arrays, the pump, 20 drivers, four trim switches, comparator, phase_gen, wire loads between blocks, output buffers (LVL through a delay gate) |
-| kosar_ctrl | `rtl/kosar_ctrl.sv` | frame, sequence, reset and SPEED rules; outputs registered on the falling edge |
+| level_shift | `blocks/level_shift/level_shift.sch` | VDDD to VDD: a latch of two NMOS pull-downs and two PMOS stacks, an always-on transmission gate that matches the true input's delay to its complement's, and output inverters giving OUT and OUTB |
+| kosar_core | `blocks/kosar_core/kosar_core.spice` | both samplers and arrays, the pump, 20 drivers, four trim switches, comparator, phase_gen, wire loads between blocks, 25 level shifters for the VDDD nets (LVL then through two delay gates), the decisions' buffers on VDDD |
+| kosar_ctrl | `rtl/kosar_ctrl.sv` | frame, sequence, reset and SPEED rules; outputs registered on the falling edge from one shared inverted clock, through six kit clock gates that open only on the edges where their registers change |
 | kosar_adc | `blocks/kosar_adc/kosar_adc.spice` | kosar_core and kosar_ctrl through d_cosim and Verilator |
 | kosar_model | `model/kosar_model.sv` | real-number model around kosar_ctrl: sampled charge on CT plus Cp, both arrays' weights and trim units, two-step plate moves with their VREF and VCM charge, sampler Ron(V), kT/C, comparator offset and noise |
 
@@ -160,7 +165,7 @@ of a transistor run.
 | `benches/model.tcl dynamic` | the same block runs, then a 4096-sample sine at 123.96 kHz through the model; SNDR | 3 corners, 3 more in a fault | 0.4 to 0.5 min |
 | `benches/model.tcl agreement` | the same block runs, the transistor sweep, and the model at the sweep's six inputs | tt | 14.7 min |
 | `tests/ctrl/ctrl_test.tcl` | the controller's reset test and self-checking bench around the model, in Icarus | once, 1 more in a fault | 3 s |
-| `flow/run_flow.tcl` | kosar_ctrl through the stock OpenROAD flow, timed at the slow and fast Liberty corners | once | 1.3 min |
+| `flow/run_flow.tcl` | kosar_ctrl through the stock OpenROAD flow, timed at the slow and fast Liberty corners and at 0.81 V (slow Liberty with the delay ratio that `flow/derate.sp` measures on the kit cells), power from the bench's activity at both rates, leakage with EN low (`flow/leakage.sp` scales it to VDDD) | once | 2.4 min |
 | `benches/dac_weights.sp` | bit weights and TOP parasitic of the extracted half array, from an AC run | 3 corners | 1 s |
 | `benches/dac_driver.sp` | the extracted driver's MSB-plate step up and down through VCM at 250 kS/s | 3 corners | 8 to 9 s |
 | `layout/dac_core.tcl` | draws cdac and bp_driver in Magic and measures LU.b and wide-line spaces | `make layout` | 1 s |
@@ -170,6 +175,7 @@ of a transistor run.
 | `blocks/comparator/tb_comparator.sp` | decision time at three common modes, output latch, energy, kickback | by hand | 2.2 min |
 | `blocks/bp_driver/tb_bp_driver.sp` | two-step settling of the MSB plate and its VREF and VCM charge | by hand | 11 s |
 | `blocks/phase_gen/tb_phase_gen.sp` | PH1 width in both modes, CLKC delay and energy | by hand | 46 s |
+| `blocks/level_shift/tb_level_shift.sp` | delays, high time of a 4 MHz clock, static current, energy and device voltage, at the corners and at the supply crossings | by hand | 21 s |
 
 The block benches were run once more at four corner crossings (slow and cold, fast and hot at 1.08 V, and the
 passives against the transistors both ways); the table and the misses are in the note on corner crossings.

@@ -37,12 +37,13 @@ SNDR figure that rests on it.
 | VINP, VINN | in | differential input, 0 to 0.9 V a side around VCM |
 | VREF | in | 0.9 V reference |
 | VCM | in | VREF/2, the middle level of the two-step switching |
-| CLK | in | 16 times the sample rate: 4 MHz at 250 kS/s, 256 kHz at 16 kS/s |
-| EN | in | high to convert; low resets the controller asynchronously, clears D and DONE and stops every clocked block |
-| SPEED | in | high for 250 kS/s, low for 16 kS/s; a change abandons the frame in progress |
-| D[9:0] | out | code, valid while DONE is high |
-| DONE | out | high for one clock cycle when D is new |
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | in, VDDD | 16 times the sample rate: 4 MHz at 250 kS/s, 256 kHz at 16 kS/s |
+| EN | in, VDDD | high to convert; low resets the controller asynchronously, clears D and DONE and stops every clocked block |
+| SPEED | in, VDDD | high for 250 kS/s, low for 16 kS/s; a change abandons the frame in progress |
+| D[9:0] | out, VDDD | code, valid while DONE is high |
+| DONE | out, VDDD | high for one clock cycle when D is new |
+| VDD, VSS | supply | 1.08 to 1.32 V, the analog core |
+| VDDD | supply | 0.81 to 0.99 V, the controller and the digital pins; every VDDD net that reaches a VDD gate passes a level shifter |
 
 ## Timing
 
@@ -68,13 +69,14 @@ the frame without DONE and restarts the tracking phase.
 | item | range |
 |---|---|
 | supply VDD | 1.08 to 1.32 V |
+| supply VDDD | 0.81 to 0.99 V, 0.9 V typical |
 | temperature | -40 to 85 C |
 | VREF, VCM | 0.9 V and 0.45 V, each through at most 100 ohm |
 | input source | 1 kohm a side, as in every bench |
 | CLK, EN, SPEED | 1 ns edges |
 
-The corners of every row are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V,
-85 C, bcs passives).
+The corners of every row are tt (1.2 V and VDDD 0.9 V, 27 C), slow (ss, 1.08 V and 0.81 V, -40 C, wcs passives)
+and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 
 ## Specification
 

@@ -62,6 +62,30 @@ six cycles follows. At f_14 the same abandon is taken when the first stage diffe
 reaches the first stage by f_13 therefore withholds the DONE of that frame. A change inside cycle 14 itself
 (after f_13) is seen only at the next frame, which it abandons.
 
+## Clocking
+
+Every register takes the falling edge of CLK from one shared inverter. Two registers see every edge: bit 0 of
+the cycle counter and the first SPEED stage. The other 39 sit behind six kit clock gates (sg13g2_lgcp_1), each
+enabled on the edges where one of its registers can change, and no clock net drives more than eight pins, so
+the routed design needs no clock tree. LVL[9] is tied high. In simulation the gate is a latch and an AND, and
+in synthesis (`SYNTHESIS` defined) the kit cell.
+
+| gate | registers | enabled at |
+|---|---|---|
+| none | cycle[0], first SPEED stage | every edge |
+| count | cycle[3:1] | a carry out of bit 0, a restart |
+| sync | both EN stages, second and third SPEED stages, D[3:0] | EN not yet synchronised, a SPEED stage differing from the next, f_14 |
+| frame | SMP, CONV, D[9:4] | f_4, f_14, a restart |
+| high | LVL[8:6], MID[8:6] | f_5 to f_7, f_14, a restart, any of these MID bits high |
+| middle | LVL[5:3], MID[5:3] | f_7 to f_10, f_14, a restart, any of these MID bits high |
+| low | LVL[2:0], MID[2:0], MID[9], DONE | f_10 to f_14, a restart, any of these MID bits or DONE high |
+
+Every gate is also open while the synchronised enable is low, so that the reset reaches each register in
+simulation (note on the controller's power).
+
+The controller runs on VDDD (0.9 V typical). Its power and its setup slack at 0.81 V come from
+`flow/run_flow.tcl` (notes on the controller's power).
+
 ## Cosimulation vectors
 
 kosar_ctrl_cosim wraps the controller with one input and one output vector, because vlnggen takes the port

@@ -172,3 +172,27 @@ sweep on mismatch seed 4 at typical stopped with "timestep too small" at 4.757 u
 first frame, so the row had no value. A copy of that run with the sweep's earlier settings (`reltol=3e-4`
 alone and a 5 ns step limit) ran through and read 108, 303, 518, 611, 782 and 925, an offset of +5 LSB and a
 residual of 0. The sweep is back on those settings, and the 7% they saved is given up.
+
+## The slow sweep timed out in CI (2026-12-25)
+
+### What was seen
+
+The CI run on commit 08c6cb3, whose netlists and benches are those of 77f8422, failed its spec check after
+57.8 minutes, against 52.8 minutes for our clean-clone run of 77f8422, which passed. Only the last lines of its
+output were kept, so the failed row is not known from that run. In the clean-clone run the sweep at the slow
+corner had taken 25 minutes of the 30 that signoff allows a run, with seven other runs on the machine.
+
+### Cause
+
+A second clean clone of 08c6cb3, run the same way with HOME at /root, with three one-conversion runs and the
+controller's flow of other work on the machine, lost the slow sweep: its ngspice ended 30 minutes after it
+started, the time-out, with no figure in its log, while the fast sweep and four mismatch seeds at typical
+finished in 24 to 26 minutes. That run was stopped there.
+Every other figure of the two runs of 77f8422 and 3a2f9d5 that share a deck is identical to the last digit, so
+the decks are repeatable and the time-out is the one cause that a busier machine can add.
+
+### Fix
+
+`patience = 2` in signoff/kosar.toml gives every run 60 minutes. The level shifters of the second supply add a
+third to the devices of the core, so the runs grow further; their times in the next clean-clone run are in the
+README.

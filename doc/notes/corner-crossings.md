@@ -158,3 +158,29 @@ and driver).
   numerically (note on the hold deck's numerical drift), which is also the cause of the cold drift at
   crossings 1 and 4 above. The same note shows it with runs: the deck's copy with the array's units behind
   55 ohm reads -0.18 mV where the kit's 55 mohm reads -9.42 mV.
+
+## The second supply (2026-12-25)
+
+The controller and its pins moved to VDDD, and its nets reach the core through level shifters. The two supply
+crossings were run once, outside CI, on the one-conversion deck (copies of the slow and fast runs' decks of
+`signoff sim signoff/kosar.toml convert`, with VDD changed) and on the shifter's block bench
+(`blocks/level_shift/tb_level_shift.sp`, with its corner lines edited). Schematic, hand runs.
+
+| crossing | bench | figures | budget | status |
+|---|---|---|---|---|
+| ss, -40 C, VDDD 0.81 V, VDD 1.32 V | `benches/convert.sp` | code 682; trim gap 0.442 ns; two-step order 0.281 ns; 13.9 pJ a frame | 2 LSB; 0.2 ns; 0.1 ns | met |
+| ff, 85 C, VDDD 0.99 V, VDD 1.08 V | `benches/convert.sp` | code 683; trim gap 0.507 ns; two-step order 0.285 ns; 13.7 pJ a frame | 2 LSB; 0.2 ns; 0.1 ns | met |
+| ss, -40 C, VDDD 0.81 V, VDD 1.32 V | `tb_level_shift.sp` | OUT 581 ps rising, 595 ps falling; a 4 MHz clock 14 ps longer high; largest device voltage 1.456 V | 1.5 V | met |
+| ff, 85 C, VDDD 0.99 V, VDD 1.08 V | `tb_level_shift.sp` | OUT 216 ps rising, 249 ps falling; 33 ps longer high; largest device voltage 1.217 V | 1.5 V | met |
+
+- At the low crossing ngspice found no operating point for the one-conversion deck: gmin and source stepping
+  failed and the transient operating point ended in NaN, also with 100 gmin and source steps. The same deck
+  before the shifters (commit 77f8422's netlists) finds it and reads 682. The run above starts from rest
+  instead (`uic`, the top plates still at VCM), as the hold decks do, and converts correctly. The shifter alone
+  finds its operating point at that crossing for either input, so the cause is the whole core's start, not one
+  latch; the CI corners find theirs.
+- At the high crossing the code is 683, one above the 682 that the deck read there before the second supply,
+  with the offset included; the row allows 2 LSB.
+- The two-step order was first run with LVL two delay gates behind MID and CLK straight from its shifter into
+  phase_gen: 0.090 ns at the low crossing and 0.159 ns at the high one (note on the two-step order). The
+  figures above are with the final order, PH1 behind a short delay gate and LVL behind three.
