@@ -7,7 +7,7 @@ design (or the reason for none), and the test or run that covers it. A second re
 R1 to R4, and the drawn core added findings 12 to 14. Cases R5 and R6 were found in our own runs, on the
 extracted array and while splitting the switching charge, and R7 while building the model. A third reading
 covered the gain trim of R5, the off-level below VSS, the second supply and power-down, and added findings 16
-to 20; R8 to R10 were found in our own runs while building the off-level, and R11 to R13 while building the
+to 20; R8 to R10 were found in our own runs while building the off-level, and R11 to R14 while building the
 second supply. Where a covering run does not exist
 yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -239,7 +239,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - Every VDDD net that reaches a VDD gate (SMP, CONV, SPD, LVL[9:0], MID[9:0], EN and CLK) goes through a
        level_shift leaf in kosar_core; the decisions reach the controller through buffers on VDDD.
      - ``tests/run.tcl`` lists every VDD gate input of kosar_core driven from a VDDD net and fails on any; a
-       patched copy with phase_gen on the unshifted CLK is caught. ``power_16k`` with VDDD at tt (RUN19)
+       patched copy with phase_gen on the unshifted CLK is caught. ``power_16k`` with VDDD at tt: 0.320 uW against 0.5 (CI run of commit 7e05b1f)
    * - 20
      - The long runs did not fit one wave: 13 whole-converter runs on 8 cores, each 14.5 to 20.5 minutes,
        plus faults aimed at the power deck.
@@ -280,19 +280,28 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - Medium
      - PH1 takes CLK through a short kit delay gate after its shifter and LVL passes three delay gates, so PH1
        rises after MID has fallen from the last move and before LVL moves (note on the two-step order).
-     - ``two_step_order`` on the one conversion at every corner (RUNR11)
+     - ``two_step_order`` on the one conversion: 0.388, 0.336 and 0.128 ns at tt, slow and fast (CI run of
+       commit 7e05b1f), 0.281 and 0.285 ns at the two supply crossings (hand runs)
    * - R12
      - With every register behind a clock gate, Verilator's two-state start left the registers of shut gates
        at their power-up value: the first frame after EN at 16 kS/s kept SMP low and read 1023 for 683.
      - High
      - Every gate also opens while the synchronised enable is low, so the clocked reset branch loads each
        register (note on the controller's power).
-     - ``first_conversion`` on the wake bench at every corner (RUNR12); the controller's d_cosim deck at
-       256 kHz gives the ungated timing exactly
+     - ``first_conversion`` on the wake bench: 0 LSB at every corner (CI run of commit 7e05b1f); the
+       controller's d_cosim deck at 256 kHz gives the ungated timing exactly
    * - R13
      - The sweep at the slow corner took 25 of the 30 minutes that signoff allows a run, and the CI run
-       of commit 08c6cb3 failed; the shifters add a third to the core's devices.
+       of commit 08c6cb3 failed; the shifters and delay gates take the core from 788 to 1260 MOS.
      - High
-     - ``patience = 2`` gives every run 60 minutes; the wake deck's step is held to 10 ns after it stopped
-       with "timestep too small" at slow (note on bench run time).
-     - CI time per bench in the README (RUN13)
+     - ``patience = 3`` gives every run 90 minutes, since the slow sweep then took 59.5 of 60; the wake
+       deck's step is held to 10 ns after it stopped with "timestep too small" at slow (note on bench run
+       time).
+     - CI time per bench in the README, from the clean-clone run of commit 7e05b1f (about 95 minutes)
+   * - R14
+     - The model bench wrote D at the instant DONE rose; with D and DONE behind different clock gates it read
+       a half-loaded code in 270 of 4096 frames, and the dynamic bench fell to 4.7 dB in CI.
+     - Medium
+     - The bench reads D 1 ps after DONE rises (note on the model benches).
+     - ``sndr`` at every corner: 59.57, 60.10 and 58.99 dB (hand runs on the final tree); the sampler fault
+       reads 43.64 and 43.04 dB at tt and slow in a patched copy

@@ -109,8 +109,11 @@ module kosar_model_tb;
     endfunction
 
     // CODES
-    // Every conversion after EN is written; the first is valid by design.
+    // Every conversion after EN is written; the first is valid by design. D is read 1 ps after DONE rises:
+    // the controller loads D and DONE on the same edge but through different clock gates, so at the edge
+    // itself the bench could see DONE before D.
     always @(posedge DONE) begin
+        #0.001;
         $fdisplay(codes_file, "%0d", D);
         if (done_count > 0) begin
             vref_charge += dut.conversion_vref;

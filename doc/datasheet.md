@@ -7,21 +7,26 @@ cap_cmim units through bootstrapped, stacked transmission gates. Every bottom-pl
 ground passes through VREF/2 (VCM) for a short phase first, which halves the charge drawn from VREF against a
 one-step move. In hold the samplers' NMOS gates sit on VNEG, a level 0.13 to 0.33 V below VSS that an on-chip
 charge pump makes from CLK, so that the sampled charge holds while the input swings. A SystemVerilog controller
-sequences the frame and publishes an offset-binary code with a DONE strobe.
+sequences the frame and publishes an offset-binary code with a DONE strobe. It runs on a second supply, VDDD,
+with the digital pins, and level shifters carry its outputs, CLK and EN into the core.
 
 | feature | value |
 |---|---|
 | resolution | 10 bits, offset binary, 512 at mid-scale |
 | sample rate | 250 kS/s (SPEED high) or 16 kS/s (SPEED low), clock 16 times the rate |
 | input | differential, +-VREF full scale (+-0.9 V), each side 0 to 0.9 V around VCM |
-| SNDR near Nyquist, 250 kS/s | 59.56 dB at tt, 58.99 dB worst corner (model) |
+| SNDR near Nyquist, 250 kS/s | 59.57 dB at tt, 58.99 dB worst corner (model) |
 | DNL, INL over 10 mismatch seeds a corner | 0.31 LSB, 0.32 LSB worst (model) |
-| power at tt, VDD, VREF and VCM | 3.04 uW at 250 kS/s, 0.275 uW at 16 kS/s, the pump included (transistors) |
-| power-down current at 85 C, fast | 632 nA (transistors; the 10 nA stretch goal is not met) |
+| power at tt, VDD, VREF, VCM and VDDD | 3.63 uW at 250 kS/s, 0.320 uW at 16 kS/s, the pump and shifters included (transistors) |
+| controller power at tt, VDDD 0.9 V | 4.08 uW at 250 kS/s, 0.279 uW at 16 kS/s (routed design, an estimate) |
+| figure of merit, P / (2^ENOB fs), 250 kS/s, tt | 39.7 fJ a step with the controller, 18.7 fJ without |
+| power-down current at 85 C, fast | 1003 nA (transistors; the 10 nA stretch goal is not met) |
 
-Every figure here comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 77f8422 (or, where it says
-so, the earlier clean-clone run of commit 3a2f9d5, which differs only in the hold deck's step), which ran
-`signoff run` on `signoff/kosar.toml` and `signoff/dac.toml`, unless the text names another run. Transistor
+Every figure here comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 7e05b1f, which ran
+`signoff run` on `signoff/kosar.toml` and `signoff/dac.toml`, unless the text names another run. The SNDR
+figures come from hand runs of the dynamic bench on the final tree (`signoff sim signoff/kosar.toml dynamic
+--corner tt,slow,fast`), because in that CI run the model bench read D at the instant DONE rose, before every
+clock-gated register of D had loaded, and read 4.7 dB; it now reads D 1 ps later. Transistor
 figures simulate the half array and the bottom-plate driver from their Magic extraction (capacitance only) and
 the other blocks from their schematics with junction areas and estimated wire loads between blocks. Model
 figures come from `kosar_model`, whose parameters the same bench took from block simulations at its corner and
@@ -83,29 +88,33 @@ and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | DC sweep, worst residual after the mean offset, 6 points, 250 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
-| the same sweep, 5 mismatch seeds | 2 LSB | 0 to 0.67 | | | transistors |
+| the same sweep, 5 mismatch seeds | 2 LSB | 0 to 0.83 | | | transistors |
 | one conversion of +0.3 V against code 682 (own row) | 2 LSB | 0 | 0 | 0 | transistors |
-| energy of that conversion's frame (own row) | 20 pJ | 9.88 | | | transistors |
-| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.408 | 0.554 | 0.316 | transistors |
-| hold drift over 62.5 us, input held and swung | 1 LSB | | | 0.74 | transistors |
+| energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.86 | | | transistors |
+| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.476 | 0.655 | 0.362 | transistors |
+| two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.388 | 0.336 | 0.128 | transistors |
+| hold drift over 62.5 us, input held and swung | 1 LSB | | | 0.73 | transistors |
 | the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
-| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 213 | 194 | 135 | transistors |
-| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 213 | 201 | 145 | transistors |
-| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | 1.68 | 1.61 | 1.72 (missed) | transistors |
+| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | TTVNEG | SLVNEG | 135 | transistors |
+| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 219 | 200 | 144 | transistors |
+| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | TTSTRESS | SLSTRESS | 1.75 (missed) | transistors |
 | first conversion after EN against the second, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
-| power at 250 kS/s | 5 uW | 3.04 | | | transistors |
-| power at 16 kS/s | 0.5 uW | 0.275 | | | transistors |
-| power-down current (stretch) | 10 nA | | | 632 (missed) | transistors |
+| power at 250 kS/s | 5 uW | 3.63 | | | transistors |
+| power at 16 kS/s | 0.5 uW | 0.320 | | | transistors |
+| power-down current (stretch) | 10 nA | | | 1003 (missed) | transistors |
 | DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.08 to 0.31 | 0.08 to 0.31 | 0.07 to 0.31 | model |
 | INL, 10 mismatch seeds a corner | 1 LSB | 0.09 to 0.30 | 0.09 to 0.31 | 0.11 to 0.32 | model |
-| SNDR, 123.96 kHz at 250 kS/s, 4096 samples | 55 dB | 59.56 | 60.10 | 58.99 | model |
-| SNDR (stretch) | 57 dB | 59.56 | 60.10 | 58.99 | model |
+| SNDR, 123.96 kHz at 250 kS/s, 4096 samples (hand runs, final tree) | 55 dB | 59.57 | 60.10 | 58.99 | model |
+| SNDR (stretch) | 57 dB | 59.57 | 60.10 | 58.99 | model |
 | model against transistors at the sweep's 6 points | 1 LSB | 0 | | | model and transistors |
 | controller bench failures | 0 | 0 | | | Icarus |
 | outputs unknown after reset | 0 | 0 | | | Icarus |
 | routing violations, controller | 0 | 0 | | | OpenROAD |
-| worst slack, slow Liberty corner, 5% derate | 0 ns | 0.314 | | | OpenROAD |
-| worst slack, fast Liberty corner, 5% derate | 0 ns | 0.103 | | | OpenROAD |
+| worst slack, slow Liberty corner, 5% derate | 0 ns | 0.311 | | | OpenROAD |
+| worst slack, fast Liberty corner, 5% derate | 0 ns | 0.102 | | | OpenROAD |
+| setup slack at VDDD 0.81 V, slow Liberty times 3.40 (own row) | 0 ns | 8.71 | | | OpenROAD, transistors |
+| controller power at 250 kS/s, VDDD 0.9 V (own row) | 2 uW | 4.08 (missed) | | | OpenROAD, estimate |
+| controller power at 16 kS/s, VDDD 0.9 V (own row) | 0.15 uW | 0.279 (missed) | | | OpenROAD, estimate |
 
 The hold row is met with the samplers' NMOS gates held on VNEG. Its deck carries the kit's 55 mohm in series
 with each of the array's 512 units on a floating plate, and with the clock running ngspice adds up to several
@@ -115,21 +124,39 @@ goal and gates nothing.
 
 ## Power by supply
 
-The power bench converts code 683 over whole frames at typical. The VREF share comes from the bench's VREF
-charge, 668 Cu*VREF a conversion at 250 kS/s and 672 at 16 kS/s (Cu = 6.32 fF); VCM's is printed, and VDD
-takes the rest. The pump's share is the channel current of its PMOS on VDD, an estimate.
+The power bench converts code 683 over whole frames at typical. Each supply's share is its own integral over
+the frames. The pump's share is the channel current of its PMOS on VDD, an estimate. VDDD in the bench feeds
+the input side of the level shifters and the buffers on VDDD; the controller itself runs in d_cosim, and its
+power is OpenROAD's estimate on the routed design with the switching activity of the self-checking bench, at
+the typical Liberty scaled to 0.9 V.
 
-| rate | VDD | of which the pump | VREF | VCM | total |
+| rate | VDD | of which the pump | VREF | VCM | VDDD, bench | analog total | controller | whole converter |
+|---|---|---|---|---|---|---|---|---|
+| 250 kS/s | 2.72 uW | 0.091 uW | 0.856 uW | 0.006 uW | 0.050 uW | 3.63 uW | 4.08 uW | 7.72 uW |
+| 16 kS/s | 0.260 uW | 0.021 uW | 0.055 uW | 0.0002 uW | 0.004 uW | 0.320 uW | 0.279 uW | 0.599 uW |
+
+VREF gives 668 Cu*VREF a conversion at 250 kS/s (Cu = 6.32 fF) and VCM a net 10. The model draws 483.5 and no
+net VCM charge at the same code, on the extracted weights (the agreement bench prints it). The difference is the
+extracted array's wiring between bottom plates of different bits and to the substrate, which the model leaves
+out (note on switching charge).
+
+The Walden figure of merit, P / (2^ENOB fs), takes ENOB from the model's SNDR near Nyquist at 250 kS/s
+(hand runs of the dynamic bench on the final tree). The analog power at each corner is the one conversion's
+frame energy times 250 kS/s (CI run of commit 7e05b1f); the controller's at slow and fast is the typical
+estimate scaled by the square of VDDD (0.81 V and 0.99 V against 0.9 V), a rough figure.
+
+| corner | ENOB | analog power | controller | FoM, analog only | FoM, whole converter |
 |---|---|---|---|---|---|
-| 250 kS/s | 2.18 uW | 0.093 uW | 0.85 uW | 0.005 uW | 3.04 uW |
-| 16 kS/s | 0.220 uW | 0.020 uW | 0.055 uW | 0.0004 uW | 0.275 uW |
+| tt | 9.60 | 2.97 uW | 4.08 uW | 15.3 fJ | 36.3 fJ |
+| slow | 9.69 | 2.49 uW | 3.31 uW | 12.0 fJ | 28.1 fJ |
+| fast | 9.51 | 5.00 uW | 4.94 uW | 27.5 fJ | 54.7 fJ |
 
-The model draws 483.5 Cu*VREF from VREF and no net VCM charge at the same code, on the extracted weights (the
-agreement bench prints it). The difference is the extracted array's wiring between bottom plates of different
-bits and to the substrate, which the model leaves out (note on switching charge).
+From the power bench at typical instead, the figure is 18.7 fJ a step for the analog supplies and 39.7 fJ for
+the whole converter at 250 kS/s, and 25.7 and 48.2 fJ at 16 kS/s, where the ENOB of 250 kS/s is assumed.
 
-With EN low and the clock stopped, the fast corner draws 609 nA from VDD, 13 nA from VREF and 10 nA from VCM,
-and 6.0 nA flows into each input; the trim's join is open, since the controller holds SMP high.
+With EN low and the clock stopped, the fast corner draws 901 nA from VDD, 13 nA from VREF, 10 nA from VCM and
+79 nA from VDDD, and 6.0 nA flows into each input; the trim's join is open, since the controller holds SMP high.
+The controller's own leakage with EN low is 23 nW at the fast Liberty (flow script), beside these currents.
 
 ## Off-level below VSS
 

@@ -193,6 +193,7 @@ the decks are repeatable and the time-out is the one cause that a busier machine
 
 ### Fix
 
-`patience = 2` in signoff/kosar.toml gives every run 60 minutes. The level shifters of the second supply add a
-third to the devices of the core, so the runs grow further; their times in the next clean-clone run are in the
-README.
+`patience = 2` in signoff/kosar.toml gave every run 60 minutes. The level shifters of the second supply and
+the delay gates of the two-step order take the core from 788 to 1260 MOS, and in the clean-clone CI run of commit 7e05b1f (8 cores, two of our hand
+runs on the machine for its first 15 minutes) the slow sweep took 59.5 minutes and the typical sweeps 33.5, so
+the setting is now `patience = 3`, 90 minutes a run. The times of that run are in the README.

@@ -47,3 +47,26 @@ With the comparator's noise on (0.39 mV at typical, an estimate from .noise), th
 0.39 LSB of DNL on the nominal model, almost all of it counting scatter. DNL and INL are static, so the ramp
 runs without kT/C and comparator noise (`+noiseless`), and the SNDR row judges the noise. The nominal model
 then reads 0.13 LSB of DNL, from the extracted weights.
+
+## The dynamic bench read a half-loaded code (2026-12-25)
+
+### What was seen
+
+In the clean-clone CI run of commit 7e05b1f the dynamic bench read 4.7, 4.3 and 5.1 dB at tt, slow and fast,
+while the linearity and agreement benches and the self-checking bench passed. The model with the ungated
+controller, on the same parameters, read 59.56 dB; with the gated one, 270 of the 4096 codes differed, most of
+them close to the complement of the other, which near Nyquist is the neighbouring sample.
+
+### Cause
+
+The bench writes D when DONE rises. The controller loads D[9:4], D[3:0] and DONE on the same falling edge, but
+now through three different clock gates, and in Icarus the gated clocks of the registers rise in different delta
+cycles, so the bench could read DONE high while part of D still held the previous code. A monitor that printed
+the same signals 2 ns after each edge showed no difference between the two controllers.
+
+### Fix
+
+The bench reads D 1 ps after DONE rises. On the same parameters the gated controller then reads 59.5647 dB
+like the ungated one, whose 4096 codes do not change. Hand runs on the final tree (`signoff sim
+signoff/kosar.toml dynamic linearity --corner tt,slow,fast --samples 2`) read 59.57, 60.10 and 58.99 dB, and
+the planted sampler fault in a patched copy 43.64 and 43.04 dB at tt and slow, so it is still caught.
