@@ -297,7 +297,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - ``patience = 3`` gives every run 90 minutes, since the slow sweep then took 59.5 of 60; the wake
        deck's step is held to 10 ns after it stopped with "timestep too small" at slow (note on bench run
        time).
-     - CI time per bench in the README, from the clean-clone run of commit 7e05b1f (about 95 minutes)
+     - CI time per bench in the README, from the clean-clone run of commit 7e05b1f (106.7 minutes, 593 CPU-minutes)
    * - R14
      - The model bench wrote D at the instant DONE rose; with D and DONE behind different clock gates it read
        a half-loaded code in 270 of 4096 frames, and the dynamic bench fell to 4.7 dB in CI.

@@ -35,7 +35,8 @@ The full table, with power by supply, offset, the DNL and INL plots, the spectru
 datasheet (`doc/datasheet.md`). The figures below come from `.ci/run` on a clean clone of commit 7e05b1f,
 2026-12-25 (`signoff run` on both configurations), except the model's dynamic rows. In that run the model
 bench read its codes at the very instant DONE rose, and with the controller's registers behind separate clock
-gates it read a half-loaded D in some frames (SNDR 4.7 dB); the bench now reads D 1 ps later, and the dynamic
+gates it read a half-loaded D in some frames (SNDR 4.3 to 5.1 dB), so that run ended SIGNOFF FAIL on the sndr
+row and could not judge the sampler fault; the bench now reads D 1 ps later, and the dynamic
 and linearity rows were rerun by hand on the final tree (`signoff sim signoff/kosar.toml dynamic linearity
 --corner tt,slow,fast --samples 2`), where the linearity figures equal those of the CI run. Transistor rows
 simulate the half array and the driver from their Magic extraction (capacitance only) and the other blocks from
@@ -53,9 +54,9 @@ estimate from .noise. Controller power is an estimate from OpenROAD on the route
 | two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.388 | 0.336 | 0.128 | transistors | met |
 | hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 0.73 | transistors | met, figure numerically uncertain |
 | the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors | met |
-| VNEG below VSS, worst over the hold, 16 kS/s (own row) | 100 mV | TTVNEG | SLVNEG | 135 | transistors | met |
+| VNEG below VSS, worst over the hold, 16 kS/s (own row) | 100 mV | 212 | 194 | 135 | transistors | met |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 219 | 200 | 144 | transistors | met |
-| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | TTSTRESS | SLSTRESS | 1.75 | transistors | missed, pending |
+| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 | transistors | missed, pending |
 | first conversion after EN against the second, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors | met |
 | power at 250 kS/s, VDD, VREF, VCM and VDDD (pump 0.091) | 5 uW | 3.63 | | | transistors | met |
 | power at 16 kS/s (pump 0.021) | 0.5 uW | 0.320 | | | transistors | met |
@@ -102,8 +103,10 @@ extracted array's wiring between plates adds the rest (note on switching charge)
 
 `signoff` is a tool the project needs: it judges the benches against the locked limits in
 `signoff/kosar.limits.toml` and the drawn core (DRC, LVS, extraction and its own rows) against
-`signoff/dac.toml`. Only a last line of SIGNOFF PASS is signed off. Today both runs end SIGNOFF OPEN, because
-the items in `signoff/pending` are open; each has its reason there. Every row and part of the specification is
+`signoff/dac.toml`. Only a last line of SIGNOFF PASS is signed off. The drawn core's run ends SIGNOFF OPEN,
+because the items in `signoff/pending` are open; each has its reason there. The last whole run of
+`signoff/kosar.toml` (clean clone of commit 7e05b1f) ended SIGNOFF FAIL on the model bench's race described
+above, which is fixed; the whole run was not repeated on the final tree. Every row and part of the specification is
 built; what stays open are misses, each with its best figure.
 
 ## Getting started
@@ -162,7 +165,7 @@ Converter benches and the drawn core's benches are in `benches/` and are run by 
 block benches sit beside their schematics and are run by hand at the corner written in them. Converter bench
 times are wall-clock from the clean-clone CI run of commit 7e05b1f, with up to eight runs sharing eight cores
 (two hand runs of ours shared the machine for its first 15 minutes); block bench times are hand runs on one
-thread. That whole `.ci/run` took about 95 minutes, against the 30 minutes and 200 CPU-minutes it aims at
+thread. That whole `.ci/run` took 106.7 minutes and 593 CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes it aims at
 (`signoff/pending`); the runs of commits 3a2f9d5 and 77f8422, before the level shifters and the delay gates
 took the core from 788 to 1260 MOS, took 40.0 and 52.8 minutes (247 and 292 CPU-minutes). Every run may take
 90 minutes (`patience = 3`). The sweep deck is over the ten minutes asked of a transistor run.
@@ -171,13 +174,13 @@ took the core from 788 to 1260 MOS, took 40.0 and 52.8 minutes (247 and 292 CPU-
 |---|---|---|---|
 | `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 33 to 36 min, 59.5 min at slow |
 | `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s, the energy of its frame, the trim's two break-before-make gaps and the two-step order at the drivers; also `make convert` | 3 corners, 4 more in faults | 6.3 to 16.5 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held and the clock at 16 kS/s, input held and swung at both ends; VNEG over the hold; largest device voltage of the sampler and the pump | 3 corners | HOLDTIME |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held and the clock at 16 kS/s, input held and swung at both ends; VNEG over the hold; largest device voltage of the sampler and the pump | 3 corners | 33 to 34 min |
 | `benches/hold_plates.sp` | the same drift with both samplers, the comparator and the pump on two cap_cmim plates a side | fast | 1.6 min |
 | `benches/wake.sp` | EN low 20 us at 16 kS/s, then the first code against the second; VNEG at the first sampling instant; 10 ns step | 3 corners | 18 to 32 min |
 | `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5, each supply's share and the pump's | tt | 39 min |
 | `benches/powerdown.sp` | VDD, VREF, VCM, VDDD and input current with EN low, from a transient | fast | 1.2 min |
-| `benches/model.tcl linearity` | array, comparator and sampler at the run's corner and seed, then an 18432-conversion ramp through the model; DNL and INL | 3 corners, 10 seeds each | 0.5 to 0.7 min |
-| `benches/model.tcl dynamic` | the same block runs, then a 4096-sample sine at 123.96 kHz through the model; SNDR | 3 corners, 3 more in a fault | 0.4 to 0.5 min |
+| `benches/model.tcl linearity` | array, comparator and sampler at the run's corner and seed, then an 18432-conversion ramp through the model; DNL and INL | 3 corners, 10 seeds each | 0.6 to 0.9 min |
+| `benches/model.tcl dynamic` | the same block runs, then a 4096-sample sine at 123.96 kHz through the model; SNDR | 3 corners, 3 more in a fault | 0.5 min |
 | `benches/model.tcl agreement` | the same block runs, the transistor sweep, and the model at the sweep's six inputs | tt | 34 min |
 | `tests/ctrl/ctrl_test.tcl` | the controller's reset test and self-checking bench around the model, in Icarus | once, 1 more in a fault | 3 s |
 | `flow/run_flow.tcl` | kosar_ctrl through the stock OpenROAD flow, timed at the slow and fast Liberty corners and at 0.81 V (slow Liberty with the delay ratio that `flow/derate.sp` measures on the kit cells), power from a gate-level run of the self-checking bench at both rates, leakage with EN low (`flow/leakage.sp` scales it to VDDD) | once | 2.6 min |
@@ -200,9 +203,9 @@ passives against the transistors both ways); the table and the misses are in the
 | fault | slip | aimed at | result in CI |
 |---|---|---|---|
 | `n_driver_on_p_level` | the n-side C7 driver on the p-side level | `convert_error` | code 512 for 682 at every corner, caught |
-| `comparator_tail_to_vdd` | the preamplifier tail pulled to VDD in reset | `convert_energy` | 91.0 pJ against 20, caught |
+| `comparator_tail_to_vdd` | the preamplifier tail pulled to VDD in reset | `convert_energy` | 92.9 pJ against 20, caught |
 | `cdac_c8_unit_on_c7` | one C8 unit of the layout on the C7 bus | `cdac_weight` | 1.0 unit at every corner, caught |
-| `sampler_boost_cap_to_vss` | the sampler's bootstrap capacitor on VSS in place of its switched plate | `sndr` (model) | 43.0 to 51.5 dB over the corners, caught |
+| `sampler_boost_cap_to_vss` | the sampler's bootstrap capacitor on VSS in place of its switched plate | `sndr` (model) | not judged in the CI run of 7e05b1f, where the unpatched row also failed (the model bench's race); 43.6 and 43.0 dB at tt and slow in a patched copy of the final tree, hand runs |
 | `late_abandon_at_cycle_13` | the controller's late abandon compares the SPEED stage one edge early | `ctrl_bench` | caught |
 
 ## Repository

@@ -95,9 +95,9 @@ and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 | two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.388 | 0.336 | 0.128 | transistors |
 | hold drift over 62.5 us, input held and swung | 1 LSB | | | 0.73 | transistors |
 | the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
-| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | TTVNEG | SLVNEG | 135 | transistors |
+| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 212 | 194 | 135 | transistors |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 219 | 200 | 144 | transistors |
-| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | TTSTRESS | SLSTRESS | 1.75 (missed) | transistors |
+| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 (missed) | transistors |
 | first conversion after EN against the second, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
 | power at 250 kS/s | 5 uW | 3.63 | | | transistors |
 | power at 16 kS/s | 0.5 uW | 0.320 | | | transistors |
@@ -168,9 +168,9 @@ low a switch ties VNEG to VSS. The depth follows the PMOS threshold, as does the
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| VNEG below VSS, worst over the hold at 16 kS/s | 213 mV | 194 mV | 135 mV | transistors |
-| VNEG below VSS at the first sampling instant after EN | 213 mV | 201 mV | 145 mV | transistors |
-| largest device voltage in the sampler, shifter and pump | 1.68 V | 1.61 V | 1.72 V | transistors |
+| VNEG below VSS, worst over the hold at 16 kS/s | 212 mV | 194 mV | 135 mV | transistors |
+| VNEG below VSS at the first sampling instant after EN | 219 mV | 200 mV | 144 mV | transistors |
+| largest device voltage in the sampler, shifter and pump | 1.68 V | 1.63 V | 1.75 V | transistors |
 
 ## Offset
 

@@ -196,4 +196,5 @@ the decks are repeatable and the time-out is the one cause that a busier machine
 `patience = 2` in signoff/kosar.toml gave every run 60 minutes. The level shifters of the second supply and
 the delay gates of the two-step order take the core from 788 to 1260 MOS, and in the clean-clone CI run of commit 7e05b1f (8 cores, two of our hand
 runs on the machine for its first 15 minutes) the slow sweep took 59.5 minutes and the typical sweeps 33.5, so
-the setting is now `patience = 3`, 90 minutes a run. The times of that run are in the README.
+the setting is now `patience = 3`, 90 minutes a run. That whole run took 106.7 minutes and 593 CPU-minutes,
+13 minutes inside the 120 that CI is given; the times of its benches are in the README.
