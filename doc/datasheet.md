@@ -192,11 +192,12 @@ noise, since DNL and INL describe the static transfer. The plot is seed 1 at tt.
 The dynamic bench converts a sine of 2031 cycles in 4096 samples (123.96 kHz at 250 kS/s) at -0.1 dBFS,
 with kT/C noise, the comparator's offset and noise, and the sampler's on-resistance over the input range
 (3.5 kohm at most at tt, 4.8 kohm at slow). The third harmonic aliases to 122 kHz. The comparator noise
-estimate is 389 uV rms at tt, 288 uV at slow and 489 uV at fast, against 508 uV of quantisation noise.
+estimate is 389 uV rms at tt, 288 uV at slow and 489 uV at fast, against 508 uV of quantisation noise. The
+figures are hand runs on the final tree, after the model bench's read of D was fixed.
 
 | corner | SNDR | ENOB | comparator noise (estimate) |
 |---|---|---|---|
-| tt | 59.56 dB | 9.60 | 389 uV |
+| tt | 59.57 dB | 9.60 | 389 uV |
 | slow | 60.10 dB | 9.69 | 288 uV |
 | fast | 58.99 dB | 9.51 | 489 uV |
 
@@ -214,7 +215,8 @@ analog core, the pump among it, is not drawn yet.
 
 ![half array](cdac_layout.png)
 
-The controller goes through the kit's stock OpenROAD flow on sg13g2_stdcell: 282 cells on a core of 92.6 by
-90.7 um (4139 um2 of cells) in a 128 by 128 um die with its power ring, with no routing violation.
+The controller goes through the kit's stock OpenROAD flow on sg13g2_stdcell: 259 cells, 41 flip-flops behind
+one shared clock inverter and six clock gates, 4121 um2 of cells in a 128 by 128 um die with its power ring, with
+no routing violation (CI run of commit 7e05b1f).
 
 ![routed controller](ctrl_layout.png)
