@@ -175,8 +175,8 @@ low a switch ties VNEG to VSS. The depth follows the PMOS threshold, as does the
 ## Offset
 
 The converter has no offset trim. Without mismatch the sweep's mean offset is 0 LSB at every corner. On the 5
-mismatch seeds of the typical sweep it ranges from -2.2 to +7.8 LSB (transistors; the seeds now also draw the
-level shifters' mismatch, and before them it ranged from -11 to +5 LSB), most of it the comparator's own
+mismatch seeds of the typical sweep it ranges from -2.2 to +7.8 LSB (transistors; with the level shifters' devices
+added each seed draws differently, and before them the range was -11 to +5 LSB), most of it the comparator's own
 offset, which the model benches measure on the transistor comparator for each seed. The SNDR row runs without
 mismatch; a seed with 10 LSB of offset would clip the test sine at -0.1 dBFS.
 
