@@ -1,12 +1,4 @@
-set results $::env(CTRL_RESULTS)
-
-# ONE CORNER
-read_liberty $::env(CTRL_LIB)
-read_db $results/6_final.odb
-read_spef $results/6_final.spef
-
-set ::clock_tree_built 1
-read_sdc $::env(CTRL_SDC)
+source [file join [file dirname [info script]] load.tcl]
 create_clock -name CLK -period $::env(CTRL_PERIOD) [get_ports CLK]
 set_propagated_clock [all_clocks]
 

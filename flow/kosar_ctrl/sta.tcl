@@ -1,13 +1,4 @@
-set results $::env(CTRL_RESULTS)
-
-# ONE CORNER
-read_liberty $::env(CTRL_LIB)
-read_db $results/6_final.odb
-read_spef $results/6_final.spef
-
-# CONSTRAINTS
-set ::clock_tree_built 1
-read_sdc $::env(CTRL_SDC)
+source [file join [file dirname [info script]] load.tcl]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

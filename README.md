@@ -56,7 +56,7 @@ estimate from .noise. Controller power is an estimate from OpenROAD on the route
 | the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors | met |
 | VNEG below VSS, worst over the hold, 16 kS/s (own row) | 100 mV | 212 | 194 | 135 | transistors | met |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 219 | 200 | 144 | transistors | met |
-| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 | transistors | missed, pending |
+| largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 | transistors | missed, pending |
 | first conversion after EN against the second, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors | met |
 | power at 250 kS/s, VDD, VREF, VCM and VDDD (pump 0.091) | 5 uW | 3.63 | | | transistors | met |
 | power at 16 kS/s (pump 0.021) | 0.5 uW | 0.320 | | | transistors | met |

@@ -97,7 +97,7 @@ and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 | the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
 | VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 212 | 194 | 135 | transistors |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 219 | 200 | 144 | transistors |
-| largest device voltage, sampler, shifter and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 (missed) | transistors |
+| largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 (missed) | transistors |
 | first conversion after EN against the second, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
 | power at 250 kS/s | 5 uW | 3.63 | | | transistors |
 | power at 16 kS/s | 0.5 uW | 0.320 | | | transistors |
@@ -170,7 +170,7 @@ low a switch ties VNEG to VSS. The depth follows the PMOS threshold, as does the
 |---|---|---|---|---|
 | VNEG below VSS, worst over the hold at 16 kS/s | 212 mV | 194 mV | 135 mV | transistors |
 | VNEG below VSS at the first sampling instant after EN | 219 mV | 200 mV | 144 mV | transistors |
-| largest device voltage in the sampler, shifter and pump | 1.68 V | 1.63 V | 1.75 V | transistors |
+| largest device voltage in the sampler with its own level shifter, and the pump | 1.68 V | 1.63 V | 1.75 V | transistors |
 
 ## Offset
 

@@ -198,3 +198,22 @@ the delay gates of the two-step order take the core from 788 to 1260 MOS, and in
 runs on the machine for its first 15 minutes) the slow sweep took 59.5 minutes and the typical sweeps 33.5, so
 the setting is now `patience = 3`, 90 minutes a run. That whole run took 106.7 minutes and 593 CPU-minutes,
 13 minutes inside the 120 that CI is given; the times of its benches are in the README.
+
+## The wake deck stopped at slow (2026-12-25)
+
+### What was seen
+
+With the level shifters in the core, the wake deck at the slow corner (`signoff sim signoff/kosar.toml wake
+--corner slow`, schematic, hand run) stopped with "timestep too small" at 116.07 us, on a clock edge of the
+second frame at 16 kS/s, trouble with node vref, so neither of its rows had a figure.
+
+### Cause
+
+The deck let the step grow to 50 ns between edges. The hold deck had stopped the same way at typical, and both
+decks run the converter at 16 kS/s, where every edge follows a long quiet stretch of the clock.
+
+### Fix
+
+The step is held to 10 ns, as in the hold deck. Hand runs then read the first code equal to the second at tt,
+slow and fast, and the clean-clone CI run of commit 7e05b1f read the same, with VNEG 219, 200 and 144 mV below
+VSS at the first sampling instant. The runs take 18 to 32 minutes against 7 to 10.
