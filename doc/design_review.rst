@@ -305,3 +305,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - The bench reads D 1 ps after DONE rises (note on the model benches).
      - ``sndr`` at every corner: 59.57, 60.10 and 58.99 dB (hand runs on the final tree); the sampler fault
        reads 43.64 and 43.04 dB at tt and slow in a patched copy
+   * - R15
+     - From power-up SMP is high, so the bootstrap tracked uncharged: 574 for 626 at slow.
+     - High
+     - The samplers take SMP with EN, and charge in power-down.
+     - ``first_conversion``, wake deck from power-up: 0 LSB at every corner

@@ -11,8 +11,9 @@
 xls_clk CLK clk_buf clk_n VDDD VDD VSS level_shift
 xdclk clk_late clk_buf VDD VSS sg13g2_dlygate4sd1_1
 xls_en EN en_buf en_n VDDD VDD VSS level_shift
-* SMP and SMPB drive both samplers, the trim switches and the join logic, so they keep the buffers of
-* drive 2 that took them before; both follow the shifter by one buffer and stay aligned.
+* SMP and SMPB drive the trim switches and the join logic, and SMPB the samplers' PMOS halves, through
+* buffers of drive 2. The samplers' SMP passes an AND of drive 2 with EN (below), so that every copy
+* follows the shifter by two stages and they stay aligned.
 xls_smp SMP smp_s smpb_s VDDD VDD VSS level_shift
 xbsmp smp_buf smp_s VDD VSS sg13g2_buf_2
 xbsmpb smpb smpb_s VDD VSS sg13g2_buf_2
@@ -104,8 +105,13 @@ xphase clk_late conv_buf spd_buf clkc ph1 VDD VSS phase_gen
 * SAMPLERS
 * In hold their NMOS gates sit on VNEG, below VSS, so that the top-side device stays off when the
 * input swings to the other end of the range.
-xsamp_p VINP top_p smp_buf smpb vneg VDD VSS sampler
-xsamp_n VINN top_n smp_buf smpb vneg VDD VSS sampler
+* The controller holds SMP high through power-down, and a bootstrap that tracks from power-up has never
+* had its capacitor charged. The samplers therefore take SMP with EN: while EN is low their capacitors
+* charge from the supplies and the plates follow the input through the PMOS halves, and EN's rising edge
+* starts the bootstrap as a rising SMP would.
+xsmpen smp_en smp_s en_buf VDD VSS sg13g2_and2_2
+xsamp_p VINP top_p smp_en smpb vneg VDD VSS sampler
+xsamp_n VINN top_n smp_en smpb vneg VDD VSS sampler
 xpump clk_buf spd_buf en_buf vneg VDD VSS neg_pump
 
 * ARRAYS
@@ -185,6 +191,7 @@ xwvneg vneg VSS cparasitic c=10f
 xwclkc clkc VSS cparasitic c=15f
 xwph1 ph1 VSS cparasitic c=30f
 xwsmp smp_buf VSS cparasitic c=10f
+xwsmpen smp_en VSS cparasitic c=10f
 xwsmpb smpb VSS cparasitic c=10f
 xwtrack track VSS cparasitic c=4f
 xwtrackb trackb VSS cparasitic c=4f

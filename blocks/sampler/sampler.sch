@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {PORTS} -200 -560 0 0 0.3 0.3 {}
+T {SMP runs the bootstrap and the NMOS halves, TRACKB the PMOS halves alone. In power-down kosar_core holds SMP low and TRACKB low, so the bootstrap capacitor is charged from the supplies and the plate follows the input through the PMOS halves.} -200 -620 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -500 0 0 {name=p1 lab=IN}
 C {iopin.sym} -100 -500 0 0 {name=p2 lab=TOP}
 C {ipin.sym} -200 -470 0 0 {name=p3 lab=SMP}
-C {ipin.sym} -200 -440 0 0 {name=p4 lab=SMPB}
+C {ipin.sym} -200 -440 0 0 {name=p4 lab=TRACKB}
 C {iopin.sym} -100 -410 0 0 {name=p7 lab=VNEG}
 C {iopin.sym} -100 -470 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -100 -440 0 0 {name=p6 lab=VSS}
@@ -26,7 +27,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 C {lab_pin.sym} 20 -190 0 1 {name=l5 lab=mid}
-C {lab_pin.sym} -20 -160 0 0 {name=l6 lab=SMPB}
+C {lab_pin.sym} -20 -160 0 0 {name=l6 lab=TRACKB}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=IN}
 C {lab_pin.sym} 20 -160 0 1 {name=l8 lab=VDD}
 T {carries the top of the range} 60 -170 0 0 0.2 0.2 {}
@@ -43,7 +44,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 -160 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 320 -190 0 1 {name=l13 lab=TOP}
-C {lab_pin.sym} 280 -160 0 0 {name=l14 lab=SMPB}
+C {lab_pin.sym} 280 -160 0 0 {name=l14 lab=TRACKB}
 C {lab_pin.sym} 320 -130 0 1 {name=l15 lab=mid}
 C {lab_pin.sym} 320 -160 0 1 {name=l16 lab=VDD}
 
@@ -104,7 +105,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 250 250 0 0 {name=M9 l=1u w=0.15u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 270 220 0 1 {name=l35 lab=base}
-C {lab_pin.sym} 230 250 0 0 {name=l36 lab=SMPB}
+C {lab_pin.sym} 230 250 0 0 {name=l36 lab=smp_n}
 C {lab_pin.sym} 270 280 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 270 250 0 1 {name=l38 lab=VSS}
 T {weak: keeps IN quiet at sampling} 250 300 0 0 0.2 0.2 {}
@@ -221,21 +222,21 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1020 0 0 {name=M24 l=0.3u w=0.15u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 990 0 1 {name=l149 lab=VDD}
-C {lab_pin.sym} -20 1020 0 0 {name=l150 lab=SMPB}
+C {lab_pin.sym} -20 1020 0 0 {name=l150 lab=smp_n}
 C {lab_pin.sym} 20 1050 0 1 {name=l151 lab=track_up}
 C {lab_pin.sym} 20 1020 0 1 {name=l152 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 1020 0 0 {name=M25 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 270 990 0 1 {name=l153 lab=track_up}
-C {lab_pin.sym} 230 1020 0 0 {name=l154 lab=SMPB}
+C {lab_pin.sym} 230 1020 0 0 {name=l154 lab=smp_n}
 C {lab_pin.sym} 270 1050 0 1 {name=l155 lab=track_level}
 C {lab_pin.sym} 270 1020 0 1 {name=l156 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1170 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 1140 0 1 {name=l157 lab=track_level}
-C {lab_pin.sym} -20 1170 0 0 {name=l158 lab=SMPB}
+C {lab_pin.sym} -20 1170 0 0 {name=l158 lab=smp_n}
 C {lab_pin.sym} 20 1200 0 1 {name=l159 lab=track1}
 C {lab_pin.sym} 20 1170 0 1 {name=l160 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1170 0 0 {name=M27 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -266,3 +267,20 @@ C {lab_pin.sym} 1020 1140 0 1 {name=l173 lab=track4}
 C {lab_pin.sym} 980 1170 0 0 {name=l174 lab=hold_level}
 C {lab_pin.sym} 1020 1200 0 1 {name=l175 lab=VNEG}
 C {lab_pin.sym} 1020 1170 0 1 {name=l176 lab=VSS}
+T {SMP COMPLEMENT} 1250 620 0 0 0.3 0.3 {}
+T {for the base pull-down and the level shifter; TRACKB stays low in power-down} 1250 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 720 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1270 690 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} 1230 720 0 0 {name=l178 lab=SMP}
+C {lab_pin.sym} 1270 750 0 1 {name=l179 lab=smp_n}
+C {lab_pin.sym} 1270 720 0 1 {name=l180 lab=VDD}
+T {light load: five small gates} 1250 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 870 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1270 840 0 1 {name=l181 lab=smp_n}
+C {lab_pin.sym} 1230 870 0 0 {name=l182 lab=SMP}
+C {lab_pin.sym} 1270 900 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 1270 870 0 1 {name=l184 lab=VSS}

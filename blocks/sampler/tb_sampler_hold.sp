@@ -35,17 +35,18 @@ let lsb = 2*0.9/1024
 let supply = @vdd[dc]
 
 * STRESS: drain, gate and source of every MOS in the sampler
-set drains = ( in in xdut.mid xdut.mid xdut.boost xdut.gate xdut.pass_n in xdut.base xdut.pass_n xdut.pass_n xdut.gate
-+ xdut.gate_stack xdut.pull1 xdut.pull2 xdut.pull3 xdut.hold_up xdut.hold_level xdut.hold_level xdut.hold1
-+ xdut.hold2 xdut.hold3 xdut.hold4 xdut.track_up xdut.track_level xdut.track_level xdut.track1 xdut.track2
-+ xdut.track3 xdut.track4 )
-set gates = ( xdut.gate smpb xdut.gate smpb xdut.gate xdut.pass_n xdut.gate xdut.gate smpb smp xdut.gate vdd xdut.hold_level
-+ xdut.hold_level xdut.hold_level xdut.hold_level smp smp smp xdut.track_level xdut.track_level xdut.track_level
-+ xdut.track_level smpb smpb smpb xdut.hold_level xdut.hold_level xdut.hold_level xdut.hold_level )
-set sources = ( xdut.mid xdut.mid top top vdd xdut.boost xdut.boost xdut.base vss xdut.base xdut.base xdut.gate_stack
-+ xdut.pull1 xdut.pull2 xdut.pull3 vneg vdd xdut.hold_up xdut.hold1 xdut.hold2 xdut.hold3 xdut.hold4 vneg
-+ vdd xdut.track_up xdut.track1 xdut.track2 xdut.track3 xdut.track4 vneg )
-save v(top) v(smp) v(in) v(smpb) v(vdd) v(vss) v(vneg) i(vneg)
+set drains = ( in in xdut.mid xdut.mid xdut.boost xdut.gate xdut.pass_n in xdut.base xdut.pass_n xdut.pass_n
++ xdut.gate xdut.gate_stack xdut.pull1 xdut.pull2 xdut.pull3 xdut.hold_up xdut.hold_level xdut.hold_level
++ xdut.hold1 xdut.hold2 xdut.hold3 xdut.hold4 xdut.track_up xdut.track_level xdut.track_level xdut.track1
++ xdut.track2 xdut.track3 xdut.track4 xdut.smp_n xdut.smp_n )
+set gates = ( xdut.gate smpb xdut.gate smpb xdut.gate xdut.pass_n xdut.gate xdut.gate xdut.smp_n smp xdut.gate
++ vdd xdut.hold_level xdut.hold_level xdut.hold_level xdut.hold_level smp smp smp xdut.track_level
++ xdut.track_level xdut.track_level xdut.track_level xdut.smp_n xdut.smp_n xdut.smp_n xdut.hold_level
++ xdut.hold_level xdut.hold_level xdut.hold_level smp smp )
+set sources = ( xdut.mid xdut.mid top top vdd xdut.boost xdut.boost xdut.base vss xdut.base xdut.base
++ xdut.gate_stack xdut.pull1 xdut.pull2 xdut.pull3 vneg vdd xdut.hold_up xdut.hold1 xdut.hold2 xdut.hold3
++ xdut.hold4 vneg vdd xdut.track_up xdut.track1 xdut.track2 xdut.track3 xdut.track4 vneg vdd vss )
+save v(top) v(smp) v(in) v(smpb) v(vdd) v(vss) v(vneg) i(vneg) v(xdut.smp_n)
 + v(xdut.base) v(xdut.boost) v(xdut.gate) v(xdut.gate_stack) v(xdut.hold1) v(xdut.hold2) v(xdut.hold3) v(xdut.hold4)
 + v(xdut.hold_level) v(xdut.hold_up) v(xdut.mid) v(xdut.pass_n) v(xdut.pull1) v(xdut.pull2) v(xdut.pull3)
 + v(xdut.track1) v(xdut.track2) v(xdut.track3) v(xdut.track4) v(xdut.track_level) v(xdut.track_up)
@@ -108,7 +109,7 @@ while case < 8
   * STRESS
   let worst = 0
   let device = 1
-  while device <= 30
+  while device <= $#drains
     set drain = $drains[$&device]
     set gate = $gates[$&device]
     set source = $sources[$&device]

@@ -1,0 +1,58 @@
+# First conversion after power-up
+
+The controller's reset, which EN low gives asynchronously, holds SMP high, so the top plates follow the input
+through power-down. The samplers' bootstrap capacitors are charged only in hold, with the gate node at VNEG,
+the boost plate on VDD through M5 and the base on VSS through M9.
+
+## The first code was 52 LSB off at slow
+
+### What was seen
+
+The wake deck now starts as a chip does: every supply ramps from 0 in 100 ns, the clock's first falling edge
+loads the controller's reset state before the supplies are up, and EN rises 6.5 us later, with +0.2 V
+differential on the input (centre of code 626, each side near mid-rail). At slow it read 574 in the first
+frame and 626 in the second, 52 LSB against the 2 LSB of `first_conversion` (`signoff sim signoff/kosar.toml
+wake --corner slow --samples 0`, schematic with the extracted array and driver, 2026-12-26).
+
+The deck used before solved its operating point while d_cosim's outputs were still all zero, so SMP was low
+until the first falling clock edge, 1.95 us in, and the bootstraps started charged. It read 0 LSB at every
+corner in the clean-clone CI run of commit 7e05b1f.
+
+### Cause
+
+With SMP high from power-up no hold phase ever comes before the first sampling instant. M5 lifts the boost
+plate with VDD while the base has no path down and follows it through the capacitor, so the capacitor holds
+almost nothing and the gate node stops near VDD - |VTP| instead of VDD + VIN. The sampler's new block bench
+(`tb_sampler_wake.sp`, SMP high from power-up, one side at 0.35 V through 1 kohm onto 3.2 pF starting at VCM)
+shows the gate at 0.56 V at slow and the plate still 110 LSB from the input at the end of a 23.5 us tracking
+phase. Through power-down the boost and gate nodes also had no DC path to either supply, so the first code
+depended on how long EN had been low.
+
+| corner | gate node while tracking | plate error at the end of tracking |
+|---|---|---|
+| tt | 0.63 V | 27.1 LSB |
+| slow (ss, 1.08 V, -40 C) | 0.56 V | 110.0 LSB |
+| ss, 1.08 V, 85 C | 0.57 V | 32.4 LSB |
+| fs, 1.08 V, -40 C | 0.57 V | 58.6 LSB |
+| sf, 1.08 V, -40 C | 0.56 V | 0.19 LSB |
+| fast (ff, 1.32 V, 85 C) | 1.27 V | 0.00 LSB |
+
+### Fix
+
+The samplers take SMP with EN through a kit AND of drive 2 in kosar_core, and their PMOS halves take SMPB
+alone on a port of their own (TRACKB). The sampler makes the complement of SMP for M9 and its level shifter
+with an inverter of its own. While EN is low the bootstrap sits in its hold state, every node on a conducting
+device: gate node on VNEG (tied to VSS by the pump), boost plate on VDD, base on VSS, and the plate on the
+input through the PMOS halves. EN's rising edge then starts the bootstrap as a rising SMP does, and the
+plates track from EN on. The controller and its model are unchanged.
+
+On the block bench the gated sampler holds VDD across its capacitor in power-down (1.200 V at tt, 1.080 V at
+slow) and tracks to within 0.0002 LSB at all six corners above; the held plate then sits 0.24 to 0.68 LSB
+below the input, the usual charge injection of one side. On the wake deck the first code equals the second
+at every corner (626 at tt, slow and fast, hand runs as above on the tree of the fix), and the plates hold the
+input within 0.0001 LSB at the first sampling instant at tt and fast. Copies of the deck at 250 kS/s (SPEED
+high, CLK 4 MHz, run from its flattened netlist with ngspice by hand) read 626 twice at tt and at slow.
+
+The PMOS halves conduct weakly for an input side below about 0.3 V, where the plate is held by a PMOS near
+threshold through power-down. From EN on the whole switch tracks, for at least the two synchronising clock
+edges and the frame's tracking phase, so the first code does not depend on it.
