@@ -310,3 +310,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - High
      - The samplers take SMP with EN, and charge in power-down.
      - ``first_conversion``, wake deck from power-up: 0 LSB at every corner
+   * - R16
+     - DAC held at a full-scale end, comparator firing: its input PMOS passes gate current while CLKC is high.
+     - Low
+     - None: conversions leave the ends after one decision; the row states the comparator idle.
+     - ``hold_drift``, ``hold_drift_plates``

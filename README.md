@@ -52,8 +52,8 @@ estimate from .noise. Controller power is an estimate from OpenROAD on the route
 | energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.86 | | | transistors | met |
 | trim break-before-make, smaller gap (own row) | 0.2 ns | 0.476 | 0.655 | 0.362 | transistors | met |
 | two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.388 | 0.336 | 0.128 | transistors | met |
-| hold drift over 62.5 us, worst of held and swung input | 1 LSB | | | 0.73 | transistors | met, figure numerically uncertain |
-| the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors | met |
+| hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.73 | transistors | met, figure numerically uncertain |
+| hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors | met |
 | VNEG below VSS, worst over the hold, 16 kS/s (own row) | 100 mV | 212 | 194 | 135 | transistors | met |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 219 | 200 | 144 | transistors | met |
 | largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 | transistors | missed, pending |
@@ -179,7 +179,7 @@ took the core from 788 to 1260 MOS, took 40.0 and 52.8 minutes (247 and 292 CPU-
 |---|---|---|---|
 | `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 33 to 36 min, 59.5 min at slow |
 | `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s, the energy of its frame, the trim's two break-before-make gaps and the two-step order at the drivers; also `make convert` | 3 corners, 4 more in faults | 6.3 to 16.5 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held and the clock at 16 kS/s, input held and swung at both ends; VNEG over the hold; largest device voltage of the sampler and the pump | 3 corners | 33 to 34 min |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, the comparator idle and the clock at 16 kS/s, input held and swung at both ends; VNEG over the hold; largest device voltage of the sampler and the pump | 3 corners | 33 to 34 min |
 | `benches/hold_plates.sp` | the same drift with both samplers, the comparator and the pump on two cap_cmim plates a side | fast | 1.6 min |
 | `benches/wake.sp` | from power-up (supplies up from 0 in 100 ns, the controller's reset with SMP high before they are up), EN at 6.5 us, +0.2 V at 16 kS/s; the first code against the second; VNEG and the top plates' error at the first sampling instant; 10 ns step | 3 corners | 20 to 29 min (hand runs, up to eight runs on eight cores) |
 | `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5, each supply's share and the pump's | tt | 39 min |

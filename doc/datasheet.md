@@ -94,8 +94,8 @@ and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 | energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.86 | | | transistors |
 | trim break-before-make, smaller gap (own row) | 0.2 ns | 0.476 | 0.655 | 0.362 | transistors |
 | two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.388 | 0.336 | 0.128 | transistors |
-| hold drift over 62.5 us, input held and swung | 1 LSB | | | 0.73 | transistors |
-| the same on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
+| hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.73 | transistors |
+| hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
 | VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 212 | 194 | 135 | transistors |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 219 | 200 | 144 | transistors |
 | largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 (missed) | transistors |
