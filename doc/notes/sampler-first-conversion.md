@@ -50,7 +50,7 @@ On the block bench the gated sampler holds VDD across its capacitor in power-dow
 slow) and tracks to within 0.0002 LSB at all six corners above; the held plate then sits 0.24 to 0.68 LSB
 below the input, the usual charge injection of one side. On the wake deck the first code equals the second
 at every corner (626 at tt, slow and fast, hand runs as above on the tree of the fix), and the plates hold the
-input within 0.0001 LSB at the first sampling instant at tt and fast. Copies of the deck at 250 kS/s (SPEED
+input within 0.0003 LSB at the first sampling instant at every corner. Copies of the deck at 250 kS/s (SPEED
 high, CLK 4 MHz, run from its flattened netlist with ngspice by hand) read 626 twice at tt and at slow.
 
 The PMOS halves conduct weakly for an input side below about 0.3 V, where the plate is held by a PMOS near
