@@ -53,6 +53,31 @@ at every corner (626 at tt, slow and fast, hand runs as above on the tree of the
 input within 0.0003 LSB at the first sampling instant at every corner. Copies of the deck at 250 kS/s (SPEED
 high, CLK 4 MHz, run from its flattened netlist with ngspice by hand) read 626 twice at tt and at slow.
 
-The PMOS halves conduct weakly for an input side below about 0.3 V, where the plate is held by a PMOS near
-threshold through power-down. From EN on the whole switch tracks, for at least the two synchronising clock
-edges and the frame's tracking phase, so the first code does not depend on it.
+## The plates floated in power-down below 0.3 V
+
+### What was seen
+
+With the bootstrap held in power-down, the plates and the node between the stacked gates (mid) followed the
+input through the PMOS halves alone. A plate starting at VCM with its input side at 0 V was still 0.34, 0.44
+and 0.20 V above it after 200 us at tt, slow and fast (copies of `tb_sampler_wake.sp` by hand). The first
+code does not depend on it, since the whole switch tracks from EN on, but the plate was held only by a PMOS
+near threshold.
+
+### Cause
+
+The PMOS halves, with their gates at VSS, conduct only while the input is above about |VTP|, and the NMOS
+halves are off while the bootstrap is in hold.
+
+### Fix
+
+Each sampler has a parking pair: two stacked minimum NMOS from IN to mid and two from mid to TOP, gated by
+DOWN. The pump exports its tie gate as TIE, at VDD while EN is low and on VNEG otherwise, and kosar_core takes
+it to both samplers. In power-down the pairs conduct below VDD - VTN, where the PMOS halves leave off, and
+while running they sit on VNEG like the NMOS halves.
+
+A first cut with one 0.15/1 um device a side failed `hold_drift_plates` at fast, 1.44 LSB against 1 (hand
+run). Longer devices leak more on this process: the block hold bench at fast with VNEG at -0.1 V read 2.14,
+1.46 and 0.55 LSB for a single device of L 0.5, 0.3 and 0.13 um, against 0.34 LSB without a pair. Two stacked
+minimum devices a side read 0.44 LSB there and 0.337 LSB on the plates deck, against 0.288 LSB without a pair
+(hand runs at fast). With them the plate on an input at 0 V ends a 6.4 us power-down within 0.3 uV of it at
+all six corners of the block bench, and the wake deck still reads 626 twice at slow.
