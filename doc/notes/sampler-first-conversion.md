@@ -80,4 +80,5 @@ run). Longer devices leak more on this process: the block hold bench at fast wit
 1.46 and 0.55 LSB for a single device of L 0.5, 0.3 and 0.13 um, against 0.34 LSB without a pair. Two stacked
 minimum devices a side read 0.44 LSB there and 0.337 LSB on the plates deck, against 0.288 LSB without a pair
 (hand runs at fast). With them the plate on an input at 0 V ends a 6.4 us power-down within 0.3 uV of it at
-all six corners of the block bench, and the wake deck still reads 626 twice at slow.
+all six corners of the block bench, the wake deck still reads 626 twice at slow, and the hold deck on the
+array reads 0.731 LSB at fast against 0.734 LSB without the pairs (hand runs).
