@@ -71,50 +71,48 @@ set drains = ( inp inp xcore.xsamp_p.mid xcore.xsamp_p.mid xcore.xsamp_p.boost x
 + xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.xsamp_p.hold1 xcore.xsamp_p.hold2
 + xcore.xsamp_p.hold3 xcore.xsamp_p.hold4 xcore.xsamp_p.track_up xcore.xsamp_p.track_level
 + xcore.xsamp_p.track_level xcore.xsamp_p.track1 xcore.xsamp_p.track2 xcore.xsamp_p.track3
-+ xcore.xsamp_p.track4 xcore.xsamp_p.smp_n xcore.xsamp_p.smp_n inp xcore.xsamp_p.park_in xcore.xsamp_p.mid
-+ xcore.xsamp_p.park_top xcore.xpump.en_n xcore.xpump.en_n xcore.xpump.spd_n xcore.xpump.spd_n
-+ xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k
-+ xcore.xpump.stack1_16k xcore.xpump.stack2_16k xcore.xpump.phase_16k xcore.xpump.phase_16k
-+ xcore.xpump.gate_plate_16k xcore.xpump.gate_plate_16k xcore.xpump.gate_plate_16k xcore.xpump.stack3_16k
-+ xcore.xpump.drive1_16k xcore.xpump.drive1_16k xcore.xpump.drive2_16k xcore.xpump.drive2_16k
-+ xcore.xpump.gate1_16k xcore.xpump.gate2_16k xcore.xpump.pump1_16k xcore.xpump.pump2_16k
-+ xcore.xpump.pump1_16k xcore.xpump.pump2_16k xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k
-+ xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k xcore.xpump.stack1_250k xcore.xpump.stack2_250k
-+ xcore.xpump.phase_250k xcore.xpump.phase_250k xcore.xpump.gate_plate_250k xcore.xpump.gate_plate_250k
-+ xcore.xpump.gate_plate_250k xcore.xpump.stack3_250k xcore.xpump.drive1_250k xcore.xpump.drive1_250k
-+ xcore.xpump.drive2_250k xcore.xpump.drive2_250k xcore.xpump.gate1_250k xcore.xpump.gate2_250k
-+ xcore.xpump.pump1_250k xcore.xpump.pump2_250k xcore.xpump.pump1_250k xcore.xpump.pump2_250k xcore.vneg
-+ xcore.xpump.kick_n xcore.xpump.kick_n xcore.xpump.kick xcore.xpump.kick xcore.xpump.running
-+ xcore.xpump.running xcore.down xcore.down vss )
++ xcore.xsamp_p.track4 xcore.xsamp_p.smp_n xcore.xsamp_p.smp_n xcore.xpump.en_n xcore.xpump.en_n
++ xcore.xpump.spd_n xcore.xpump.spd_n xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k
++ xcore.xpump.phase_n_16k xcore.xpump.stack1_16k xcore.xpump.stack2_16k xcore.xpump.phase_16k
++ xcore.xpump.phase_16k xcore.xpump.gate_plate_16k xcore.xpump.gate_plate_16k xcore.xpump.gate_plate_16k
++ xcore.xpump.stack3_16k xcore.xpump.drive1_16k xcore.xpump.drive1_16k xcore.xpump.drive2_16k
++ xcore.xpump.drive2_16k xcore.xpump.gate1_16k xcore.xpump.gate2_16k xcore.xpump.pump1_16k
++ xcore.xpump.pump2_16k xcore.xpump.pump1_16k xcore.xpump.pump2_16k xcore.xpump.phase_n_250k
++ xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k xcore.xpump.stack1_250k
++ xcore.xpump.stack2_250k xcore.xpump.phase_250k xcore.xpump.phase_250k xcore.xpump.gate_plate_250k
++ xcore.xpump.gate_plate_250k xcore.xpump.gate_plate_250k xcore.xpump.stack3_250k xcore.xpump.drive1_250k
++ xcore.xpump.drive1_250k xcore.xpump.drive2_250k xcore.xpump.drive2_250k xcore.xpump.gate1_250k
++ xcore.xpump.gate2_250k xcore.xpump.pump1_250k xcore.xpump.pump2_250k xcore.xpump.pump1_250k
++ xcore.xpump.pump2_250k xcore.vneg xcore.xpump.kick_n xcore.xpump.kick_n xcore.xpump.kick xcore.xpump.kick
++ xcore.xpump.running xcore.xpump.running xcore.xpump.tie xcore.xpump.tie vss )
 set gates = ( xcore.xsamp_p.gate xcore.smpb xcore.xsamp_p.gate xcore.smpb xcore.xsamp_p.gate
 + xcore.xsamp_p.pass_n xcore.xsamp_p.gate xcore.xsamp_p.gate xcore.xsamp_p.smp_n xcore.smp_en
 + xcore.xsamp_p.gate vdd xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level
 + xcore.xsamp_p.hold_level xcore.smp_en xcore.smp_en xcore.smp_en xcore.xsamp_p.track_level
 + xcore.xsamp_p.track_level xcore.xsamp_p.track_level xcore.xsamp_p.track_level xcore.xsamp_p.smp_n
 + xcore.xsamp_p.smp_n xcore.xsamp_p.smp_n xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level
-+ xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.smp_en xcore.smp_en xcore.down xcore.down xcore.down
-+ xcore.down xcore.en_buf xcore.en_buf xcore.spd_buf xcore.spd_buf xcore.clk_buf xcore.en_buf
-+ xcore.xpump.spd_n xcore.clk_buf xcore.en_buf xcore.xpump.spd_n xcore.xpump.phase_n_16k
-+ xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k xcore.xpump.running xcore.xpump.phase_n_16k
-+ xcore.xpump.running xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k xcore.xpump.phase_16k
-+ xcore.xpump.phase_16k xcore.xpump.gate2_16k xcore.xpump.gate1_16k xcore.xpump.gate2_16k
-+ xcore.xpump.gate1_16k xcore.xpump.gate1_16k xcore.xpump.gate2_16k xcore.clk_buf xcore.en_buf xcore.spd_buf
-+ xcore.clk_buf xcore.en_buf xcore.spd_buf xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k
-+ xcore.xpump.phase_n_250k xcore.xpump.running xcore.xpump.phase_n_250k xcore.xpump.running
-+ xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k xcore.xpump.phase_250k xcore.xpump.phase_250k
-+ xcore.xpump.gate2_250k xcore.xpump.gate1_250k xcore.xpump.gate2_250k xcore.xpump.gate1_250k
-+ xcore.xpump.gate1_250k xcore.xpump.gate2_250k xcore.vneg xcore.xpump.en_n xcore.xpump.en_n
-+ xcore.xpump.kick_n xcore.xpump.kick_n xcore.xpump.kick xcore.xpump.kick xcore.en_buf xcore.en_buf xcore.down )
++ xcore.xsamp_p.hold_level xcore.xsamp_p.hold_level xcore.smp_en xcore.smp_en xcore.en_buf xcore.en_buf
++ xcore.spd_buf xcore.spd_buf xcore.clk_buf xcore.en_buf xcore.xpump.spd_n xcore.clk_buf xcore.en_buf
++ xcore.xpump.spd_n xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k xcore.xpump.phase_n_16k
++ xcore.xpump.running xcore.xpump.phase_n_16k xcore.xpump.running xcore.xpump.phase_n_16k
++ xcore.xpump.phase_n_16k xcore.xpump.phase_16k xcore.xpump.phase_16k xcore.xpump.gate2_16k
++ xcore.xpump.gate1_16k xcore.xpump.gate2_16k xcore.xpump.gate1_16k xcore.xpump.gate1_16k
++ xcore.xpump.gate2_16k xcore.clk_buf xcore.en_buf xcore.spd_buf xcore.clk_buf xcore.en_buf xcore.spd_buf
++ xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k xcore.xpump.running
++ xcore.xpump.phase_n_250k xcore.xpump.running xcore.xpump.phase_n_250k xcore.xpump.phase_n_250k
++ xcore.xpump.phase_250k xcore.xpump.phase_250k xcore.xpump.gate2_250k xcore.xpump.gate1_250k
++ xcore.xpump.gate2_250k xcore.xpump.gate1_250k xcore.xpump.gate1_250k xcore.xpump.gate2_250k xcore.vneg
++ xcore.xpump.en_n xcore.xpump.en_n xcore.xpump.kick_n xcore.xpump.kick_n xcore.xpump.kick xcore.xpump.kick
++ xcore.en_buf xcore.en_buf xcore.xpump.tie )
 set sources = ( xcore.xsamp_p.mid xcore.xsamp_p.mid xcore.top_p xcore.top_p vdd xcore.xsamp_p.boost
 + xcore.xsamp_p.boost xcore.xsamp_p.base vss xcore.xsamp_p.base xcore.xsamp_p.base xcore.xsamp_p.gate_stack
 + xcore.xsamp_p.pull1 xcore.xsamp_p.pull2 xcore.xsamp_p.pull3 xcore.vneg vdd xcore.xsamp_p.hold_up
 + xcore.xsamp_p.hold1 xcore.xsamp_p.hold2 xcore.xsamp_p.hold3 xcore.xsamp_p.hold4 xcore.vneg vdd
 + xcore.xsamp_p.track_up xcore.xsamp_p.track1 xcore.xsamp_p.track2 xcore.xsamp_p.track3 xcore.xsamp_p.track4
-+ xcore.vneg vdd vss xcore.xsamp_p.park_in xcore.xsamp_p.mid xcore.xsamp_p.park_top xcore.top_p vdd vss vdd
-+ vss vdd vdd vdd xcore.xpump.stack1_16k xcore.xpump.stack2_16k vss vdd vss vdd vdd xcore.xpump.stack3_16k vss
-+ vdd vss vdd vss vss vss vss vss xcore.vneg xcore.vneg vdd vdd vdd xcore.xpump.stack1_250k
-+ xcore.xpump.stack2_250k vss vdd vss vdd vdd xcore.xpump.stack3_250k vss vdd vss vdd vss vss vss vss vss
-+ xcore.vneg xcore.vneg vss vdd vss vdd vss vdd vss vdd xcore.vneg xcore.vneg )
++ xcore.vneg vdd vss vdd vss vdd vss vdd vdd vdd xcore.xpump.stack1_16k xcore.xpump.stack2_16k vss vdd vss vdd
++ vdd xcore.xpump.stack3_16k vss vdd vss vdd vss vss vss vss vss xcore.vneg xcore.vneg vdd vdd vdd
++ xcore.xpump.stack1_250k xcore.xpump.stack2_250k vss vdd vss vdd vdd xcore.xpump.stack3_250k vss vdd vss vdd
++ vss vss vss vss vss xcore.vneg xcore.vneg vss vdd vss vdd vss vdd vss vdd xcore.vneg xcore.vneg )
 
 save v(xcore.clk_buf) v(xcore.en_buf) v(inp) v(vdd) v(xcore.smp_en) v(xcore.smpb) v(xcore.xsamp_p.smp_n) v(xcore.spd_buf) v(xcore.top_p) v(xcore.vneg)
 + v(xcore.xpump.drive1_16k) v(xcore.xpump.drive1_250k) v(xcore.xpump.drive2_16k) v(xcore.xpump.drive2_250k)
@@ -124,7 +122,7 @@ save v(xcore.clk_buf) v(xcore.en_buf) v(inp) v(vdd) v(xcore.smp_en) v(xcore.smpb
 + v(xcore.xpump.phase_n_250k) v(xcore.xpump.pump1_16k) v(xcore.xpump.pump1_250k) v(xcore.xpump.pump2_16k)
 + v(xcore.xpump.pump2_250k) v(xcore.xpump.running) v(xcore.xpump.spd_n) v(xcore.xpump.stack1_16k)
 + v(xcore.xpump.stack1_250k) v(xcore.xpump.stack2_16k) v(xcore.xpump.stack2_250k) v(xcore.xpump.stack3_16k)
-+ v(xcore.xpump.stack3_250k) v(xcore.down) v(xcore.xsamp_p.park_in) v(xcore.xsamp_p.park_top) v(xcore.xsamp_p.base) v(xcore.xsamp_p.boost)
++ v(xcore.xpump.stack3_250k) v(xcore.xpump.tie) v(xcore.xsamp_p.base) v(xcore.xsamp_p.boost)
 + v(xcore.xsamp_p.gate) v(xcore.xsamp_p.gate_stack) v(xcore.xsamp_p.hold1) v(xcore.xsamp_p.hold2)
 + v(xcore.xsamp_p.hold3) v(xcore.xsamp_p.hold4) v(xcore.xsamp_p.hold_level) v(xcore.xsamp_p.hold_up)
 + v(xcore.xsamp_p.mid) v(xcore.xsamp_p.pass_n) v(xcore.xsamp_p.pull1) v(xcore.xsamp_p.pull2)

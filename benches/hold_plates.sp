@@ -50,9 +50,9 @@ xismp smpb smp vdd 0 sg13g2_inv_2
 xbspd spd_buf spd vdd 0 sg13g2_buf_1
 
 * BLOCKS ON THE TOP PLATES
-xsamp_p inp top_p smp_buf smpb down vneg vdd 0 sampler
-xsamp_n inn top_n smp_buf smpb down vneg vdd 0 sampler
-xpump clk spd_buf en vneg vdd 0 down neg_pump
+xsamp_p inp top_p smp_buf smpb vneg vdd 0 sampler
+xsamp_n inn top_n smp_buf smpb vneg vdd 0 sampler
+xpump clk spd_buf en vneg vdd 0 neg_pump
 xphase clk conv spd_buf clkc ph1 vdd 0 phase_gen
 xcomp top_p top_n clkc outp outn vdd 0 comparator
 xcap_p1 top_p 0 cap_cmim w={side*1u} l={side*1u}

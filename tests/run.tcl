@@ -26,12 +26,12 @@ proc slurp {path} {
 # LEAF PORTS
 # kosar_core instantiates each leaf by position, so a reordered pin in a schematic would wire it wrongly.
 set ports {
-    sampler    {IN TOP SMP TRACKB DOWN VNEG VDD VSS}
+    sampler    {IN TOP SMP TRACKB VNEG VDD VSS}
     bp_driver  {LVL MID PH1 OUT VREF VCM VDD VSS}
     comparator {INP INN CLKC OUTP OUTN VDD VSS}
     phase_gen  {CLK CONV SPD CLKC PH1 VDD VSS}
     trim_switch {IN BT BIT SMP SMPB JOIN JOINB VDD VSS}
-    neg_pump   {CLK SPD EN VNEG VDD VSS TIE}
+    neg_pump   {CLK SPD EN VNEG VDD VSS}
     level_shift {IN OUT OUTB VDDD VDD VSS}
 }
 foreach {cell expected} $ports {
@@ -123,8 +123,8 @@ foreach drain [bench_list $hold drains] gate [bench_list $hold gates] source [be
     lappend listed $drain $gate $source
 }
 set wanted [concat \
-    [expected_terminals sampler xsamp_p {IN inp TOP xcore.top_p SMP xcore.smp_en TRACKB xcore.smpb DOWN xcore.down VNEG xcore.vneg VDD vdd VSS vss}] \
-    [expected_terminals neg_pump xpump {CLK xcore.clk_buf SPD xcore.spd_buf EN xcore.en_buf VNEG xcore.vneg VDD vdd VSS vss TIE xcore.down}]]
+    [expected_terminals sampler xsamp_p {IN inp TOP xcore.top_p SMP xcore.smp_en TRACKB xcore.smpb VNEG xcore.vneg VDD vdd VSS vss}] \
+    [expected_terminals neg_pump xpump {CLK xcore.clk_buf SPD xcore.spd_buf EN xcore.en_buf VNEG xcore.vneg VDD vdd VSS vss}]]
 check "hold bench stress list matches the sampler and pump netlists" {$listed eq $wanted && [llength $wanted] > 0} \
     "[expr {[llength $listed]/3}] devices listed, [expr {[llength $wanted]/3}] in the netlists"
 
@@ -157,12 +157,12 @@ foreach line [split [slurp [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell sp
 }
 # Gate inputs and driven outputs of our leaves; the rest of their pins are analog or supplies.
 set leaf_pins {
-    sampler     {{SMP TRACKB DOWN} {}}
+    sampler     {{SMP TRACKB} {}}
     bp_driver   {{LVL MID PH1} {}}
     comparator  {{CLKC} {OUTP OUTN}}
     phase_gen   {{CLK CONV SPD} {CLKC PH1}}
     trim_switch {{SMP SMPB JOIN JOINB} {}}
-    neg_pump    {{CLK SPD EN} {TIE}}
+    neg_pump    {{CLK SPD EN} {}}
     level_shift {{} {OUT OUTB}}
 }
 # Returns "instance net" for every VDD gate input on a VDDD net of a kosar_core netlist.

@@ -42,7 +42,7 @@ rpt8 pt8 pt8_ret 1
 vpt7 pt7_ret 0 0
 rpt7 pt7 pt7_ret 1
 xdac_p top_p p8 p7 p6 p5 p4 p3 p2 p1 p0 pd pt8 pt7 0 cdac
-xsamp_p inp top_p smp smpb 0 0 vdd 0 sampler
+xsamp_p inp top_p smp smpb 0 vdd 0 sampler
 xwtop_p top_p 0 cparasitic c=1f
 
 * N SIDE
@@ -71,7 +71,7 @@ rnt8 nt8 nt8_ret 1
 vnt7 nt7_ret 0 0
 rnt7 nt7 nt7_ret 1
 xdac_n top_n n8 n7 n6 n5 n4 n3 n2 n1 n0 nd nt8 nt7 0 cdac
-xsamp_n inn top_n smp smpb 0 0 vdd 0 sampler
+xsamp_n inn top_n smp smpb 0 vdd 0 sampler
 xwtop_n top_n 0 cparasitic c=1f
 
 xcomp top_p top_n clkc outp outn vdd 0 comparator

@@ -8,7 +8,7 @@ vtrack track 0 pwl(0 0 1u 0 1.001u {vdd})
 xbuf smp track vdd 0 sg13g2_buf_2
 xinv smpb track vdd 0 sg13g2_inv_2
 vin input 0 pwl(0 0 2u 0 22u 0.9)
-xdut input plate smp smpb 0 0 vdd 0 sampler
+xdut input plate smp smpb 0 vdd 0 sampler
 iplate plate 0 pwl(0 0 1.5u 0 1.6u 10u)
 
 .tran 5n 22.1u

@@ -107,13 +107,12 @@ xphase clk_late conv_buf spd_buf clkc ph1 VDD VSS phase_gen
 * input swings to the other end of the range.
 * The controller holds SMP high through power-down, and a bootstrap that tracks from power-up has never
 * had its capacitor charged. The samplers therefore take SMP with EN: while EN is low their capacitors
-* charge from the supplies, and EN's rising edge starts the bootstrap as a rising SMP would. Meanwhile
-* the plates follow the input through the PMOS halves and, below about 0.3 V, through the parking pairs
-* on the pump's TIE (down), which is at VDD while EN is low and on VNEG otherwise.
+* charge from the supplies and the plates follow the input through the PMOS halves, and EN's rising edge
+* starts the bootstrap as a rising SMP would.
 xsmpen smp_en smp_s en_buf VDD VSS sg13g2_and2_2
-xsamp_p VINP top_p smp_en smpb down vneg VDD VSS sampler
-xsamp_n VINN top_n smp_en smpb down vneg VDD VSS sampler
-xpump clk_buf spd_buf en_buf vneg VDD VSS down neg_pump
+xsamp_p VINP top_p smp_en smpb vneg VDD VSS sampler
+xsamp_n VINN top_n smp_en smpb vneg VDD VSS sampler
+xpump clk_buf spd_buf en_buf vneg VDD VSS neg_pump
 
 * ARRAYS
 xdac_p top_p bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bpt8 bpt7 VSS cdac
@@ -189,7 +188,6 @@ xwbnd bnd VSS cparasitic c=2f
 xwclk clk_buf VSS cparasitic c=10f
 xwen en_buf VSS cparasitic c=5f
 xwvneg vneg VSS cparasitic c=10f
-xwdown down VSS cparasitic c=5f
 xwclkc clkc VSS cparasitic c=15f
 xwph1 ph1 VSS cparasitic c=30f
 xwsmp smp_buf VSS cparasitic c=10f

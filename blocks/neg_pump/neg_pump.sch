@@ -11,7 +11,6 @@ C {ipin.sym} -200 -440 0 0 {name=p3 lab=EN}
 C {iopin.sym} -100 -500 0 0 {name=p4 lab=VNEG}
 C {iopin.sym} -100 -470 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -100 -440 0 0 {name=p6 lab=VSS}
-C {opin.sym} -100 -410 0 0 {name=p7 lab=TIE}
 
 T {INPUTS} 0 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -270 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -518,19 +517,18 @@ C {lab_pin.sym} 695 2810 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 695 2780 0 1 {name=l240 lab=VSS}
 
 T {POWER-DOWN TIE} 0 2940 0 0 0.3 0.3 {}
-T {TIE, at VDD while EN is low and on VNEG otherwise, also gates the samplers' parking pairs.} 0 2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3030 0 0 {name=M56 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 20 3000 0 1 {name=l241 lab=VDD}
 C {lab_pin.sym} -20 3030 0 0 {name=l242 lab=EN}
-C {lab_pin.sym} 20 3060 0 1 {name=l243 lab=TIE}
+C {lab_pin.sym} 20 3060 0 1 {name=l243 lab=tie}
 C {lab_pin.sym} 20 3030 0 1 {name=l244 lab=VDD}
 T {L 1u: off across VDD - VNEG} 0 3080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 3030 0 0 {name=M57 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 270 3000 0 1 {name=l245 lab=TIE}
+C {lab_pin.sym} 270 3000 0 1 {name=l245 lab=tie}
 C {lab_pin.sym} 230 3030 0 0 {name=l246 lab=EN}
 C {lab_pin.sym} 270 3060 0 1 {name=l247 lab=VNEG}
 C {lab_pin.sym} 270 3030 0 1 {name=l248 lab=VSS}
@@ -539,7 +537,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 3030 0 0 {name=M58 l=0.13u w=0.15u ng=1 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 520 3000 0 1 {name=l249 lab=VSS}
-C {lab_pin.sym} 480 3030 0 0 {name=l250 lab=TIE}
+C {lab_pin.sym} 480 3030 0 0 {name=l250 lab=tie}
 C {lab_pin.sym} 520 3060 0 1 {name=l251 lab=VNEG}
 C {lab_pin.sym} 520 3030 0 1 {name=l252 lab=VSS}
 T {minimum: its VGS = 0 leakage loads VNEG while running} 500 3080 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ bclk clk_gated 0 v = time < tstop ? v(clk_run) : 0
 vclkm clk_gated clk 0
 ven en 0 pwl(0 0 {ton} 0 {ton+1n} {vdd} {tstop} {vdd} {tstop+1n} 0)
 vspd spd 0 {speed*vdd}
-xdut clk spd en vneg vdd vss tie neg_pump
+xdut clk spd en vneg vdd vss neg_pump
 
 * LOAD: both samplers' static current and their 60 fC at each sampling instant
 iload 0 vneg dc {iload}

@@ -5,12 +5,11 @@ V {}
 S {}
 E {}
 T {PORTS} -200 -560 0 0 0.3 0.3 {}
-T {SMP runs the bootstrap and the NMOS halves, TRACKB the PMOS halves alone, and DOWN the parking pair. In power-down kosar_core holds SMP low, TRACKB low and DOWN at VDD, so the bootstrap capacitor is charged from the supplies and the plate follows the input through the PMOS halves and the parking pair.} -200 -620 0 0 0.2 0.2 {}
+T {SMP runs the bootstrap and the NMOS halves, TRACKB the PMOS halves alone. In power-down kosar_core holds SMP low and TRACKB low, so the bootstrap capacitor is charged from the supplies and the plate follows the input through the PMOS halves.} -200 -620 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -500 0 0 {name=p1 lab=IN}
 C {iopin.sym} -100 -500 0 0 {name=p2 lab=TOP}
 C {ipin.sym} -200 -470 0 0 {name=p3 lab=SMP}
 C {ipin.sym} -200 -440 0 0 {name=p4 lab=TRACKB}
-C {ipin.sym} -200 -410 0 0 {name=p8 lab=DOWN}
 C {iopin.sym} -100 -410 0 0 {name=p7 lab=VNEG}
 C {iopin.sym} -100 -470 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -100 -440 0 0 {name=p6 lab=VSS}
@@ -285,33 +284,3 @@ C {lab_pin.sym} 1270 840 0 1 {name=l181 lab=smp_n}
 C {lab_pin.sym} 1230 870 0 0 {name=l182 lab=SMP}
 C {lab_pin.sym} 1270 900 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1270 870 0 1 {name=l184 lab=VSS}
-T {PARKING PAIR} 1250 -400 0 0 0.3 0.3 {}
-T {The PMOS halves barely conduct below about 0.3 V, so in power-down mid and TOP reach the input there through these. DOWN is at VDD in power-down and on VNEG otherwise. Minimum size and stacked two a side: one long device a side leaked the plate 1.4 LSB over the hold at fast.} 1250 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -280 0 0 {name=M33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1270 -310 0 1 {name=l185 lab=IN}
-C {lab_pin.sym} 1230 -280 0 0 {name=l186 lab=DOWN}
-C {lab_pin.sym} 1270 -250 0 1 {name=l187 lab=park_in}
-C {lab_pin.sym} 1270 -280 0 1 {name=l188 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -280 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1470 -310 0 1 {name=l189 lab=park_in}
-C {lab_pin.sym} 1430 -280 0 0 {name=l190 lab=DOWN}
-C {lab_pin.sym} 1470 -250 0 1 {name=l191 lab=mid}
-C {lab_pin.sym} 1470 -280 0 1 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -280 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1670 -310 0 1 {name=l193 lab=mid}
-C {lab_pin.sym} 1630 -280 0 0 {name=l194 lab=DOWN}
-C {lab_pin.sym} 1670 -250 0 1 {name=l195 lab=park_top}
-C {lab_pin.sym} 1670 -280 0 1 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 -280 0 0 {name=M36 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1870 -310 0 1 {name=l197 lab=park_top}
-C {lab_pin.sym} 1830 -280 0 0 {name=l198 lab=DOWN}
-C {lab_pin.sym} 1870 -250 0 1 {name=l199 lab=TOP}
-C {lab_pin.sym} 1870 -280 0 1 {name=l200 lab=VSS}

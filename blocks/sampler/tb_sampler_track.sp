@@ -28,7 +28,7 @@ vhold hold_src 0 0
 xbron smp_ron track_src vdd 0 sg13g2_buf_2
 xiron smpb_ron track_src vdd 0 sg13g2_inv_2
 vron in_ron 0 pwl(0 0 2u 0 22u 0.9)
-xron in_ron top_ron smp_ron smpb_ron vneg vneg vdd 0 sampler
+xron in_ron top_ron smp_ron smpb_ron vneg vdd 0 sampler
 iron top_ron 0 pwl(0 0 1.5u 0 1.6u {irun})
 
 * SINE: four differential pairs, 45 degrees apart, full scale through 1 kohm
@@ -56,14 +56,14 @@ rsp3 src_p3 in_p3 1k
 rsn3 src_n3 in_n3 1k
 rsp4 src_p4 in_p4 1k
 rsn4 src_n4 in_n4 1k
-xsp1 in_p1 top_p1 smp1 smpb1 vneg vneg vdd_energy 0 sampler
-xsn1 in_n1 top_n1 smp1 smpb1 vneg vneg vdd 0 sampler
-xsp2 in_p2 top_p2 smp2 smpb2 vneg vneg vdd 0 sampler
-xsn2 in_n2 top_n2 smp2 smpb2 vneg vneg vdd 0 sampler
-xsp3 in_p3 top_p3 smp3 smpb3 vneg vneg vdd 0 sampler
-xsn3 in_n3 top_n3 smp3 smpb3 vneg vneg vdd 0 sampler
-xsp4 in_p4 top_p4 smp4 smpb4 vneg vneg vdd 0 sampler
-xsn4 in_n4 top_n4 smp4 smpb4 vneg vneg vdd 0 sampler
+xsp1 in_p1 top_p1 smp1 smpb1 vneg vdd_energy 0 sampler
+xsn1 in_n1 top_n1 smp1 smpb1 vneg vdd 0 sampler
+xsp2 in_p2 top_p2 smp2 smpb2 vneg vdd 0 sampler
+xsn2 in_n2 top_n2 smp2 smpb2 vneg vdd 0 sampler
+xsp3 in_p3 top_p3 smp3 smpb3 vneg vdd 0 sampler
+xsn3 in_n3 top_n3 smp3 smpb3 vneg vdd 0 sampler
+xsp4 in_p4 top_p4 smp4 smpb4 vneg vdd 0 sampler
+xsn4 in_n4 top_n4 smp4 smpb4 vneg vdd 0 sampler
 xcp1a top_p1 0 cap_cmim w={side*1u} l={side*1u}
 xcp1b top_p1 0 cap_cmim w={side*1u} l={side*1u}
 xcn1a top_n1 0 cap_cmim w={side*1u} l={side*1u}
@@ -86,7 +86,7 @@ xbi1 smp_dc smp_src vdd 0 sg13g2_buf_2
 xii1 smpb_dc smp_src vdd 0 sg13g2_inv_2
 vstep src_step 0 pwl(0 0 4.9u 0 4.901u {vref})
 rstep src_step in_step 1k
-xstep in_step top_step smp_dc smpb_dc vneg vneg vdd 0 sampler
+xstep in_step top_step smp_dc smpb_dc vneg vdd 0 sampler
 xcstepa top_step 0 cap_cmim w={side*1u} l={side*1u}
 xcstepb top_step 0 cap_cmim w={side*1u} l={side*1u}
 vinj1 src_inj1 0 0.05
@@ -107,15 +107,15 @@ rinj6 src_inj6 in_inj6 1k
 rinj7 src_inj7 in_inj7 1k
 rinj8 src_inj8 in_inj8 1k
 rinj9 src_inj9 in_inj9 1k
-xinj1 in_inj1 top_inj1 smp_dc smpb_dc vneg vneg vdd 0 sampler
-xinj2 in_inj2 top_inj2 smp_dc smpb_dc vneg vneg vdd 0 sampler
-xinj3 in_inj3 top_inj3 smp_dc smpb_dc vneg vneg vdd 0 sampler
-xinj4 in_inj4 top_inj4 smp_dc smpb_dc vneg vneg vdd 0 sampler
-xinj5 in_inj5 top_inj5 smp_dc smpb_dc vneg vneg vdd 0 sampler
-xinj6 in_inj6 top_inj6 smp_dc smpb_dc vneg vneg vdd 0 sampler
-xinj7 in_inj7 top_inj7 smp_dc smpb_dc vneg vneg vdd 0 sampler
-xinj8 in_inj8 top_inj8 smp_dc smpb_dc vneg vneg vdd 0 sampler
-xinj9 in_inj9 top_inj9 smp_dc smpb_dc vneg vneg vdd 0 sampler
+xinj1 in_inj1 top_inj1 smp_dc smpb_dc vneg vdd 0 sampler
+xinj2 in_inj2 top_inj2 smp_dc smpb_dc vneg vdd 0 sampler
+xinj3 in_inj3 top_inj3 smp_dc smpb_dc vneg vdd 0 sampler
+xinj4 in_inj4 top_inj4 smp_dc smpb_dc vneg vdd 0 sampler
+xinj5 in_inj5 top_inj5 smp_dc smpb_dc vneg vdd 0 sampler
+xinj6 in_inj6 top_inj6 smp_dc smpb_dc vneg vdd 0 sampler
+xinj7 in_inj7 top_inj7 smp_dc smpb_dc vneg vdd 0 sampler
+xinj8 in_inj8 top_inj8 smp_dc smpb_dc vneg vdd 0 sampler
+xinj9 in_inj9 top_inj9 smp_dc smpb_dc vneg vdd 0 sampler
 xcinj1a top_inj1 0 cap_cmim w={side*1u} l={side*1u}
 xcinj1b top_inj1 0 cap_cmim w={side*1u} l={side*1u}
 xcinj2a top_inj2 0 cap_cmim w={side*1u} l={side*1u}
@@ -141,7 +141,7 @@ xipar smpb_par hold_src vdd 0 sg13g2_inv_2
 vpar_in src_par 0 {vcm}
 rpar src_par in_par 1k
 vpar top_par 0 dc {vcm} ac 1
-xpar in_par top_par smp_par smpb_par vneg vneg vdd 0 sampler
+xpar in_par top_par smp_par smpb_par vneg vdd 0 sampler
 
 * every sampler starts in hold; the shifter latches need a hint for the operating point
 .nodeset v(xron.hold_level)={vdd} v(xron.track_level)=-0.15 v(xsp1.hold_level)={vdd} v(xsp1.track_level)=-0.15

@@ -10,12 +10,11 @@ sampler: power-down and the first tracking phase after power-up and EN, with SMP
 * Array top plate: two plates of 1.6 pF, starting at VCM
 .param side=32.6
 
-* SUPPLIES up from 0 in 100 ns; VNEG tied to VSS while EN is low, and DOWN as the pump makes it
+* SUPPLIES up from 0 in 100 ns; VNEG tied to VSS while EN is low
 vdd vdd 0 pwl(0 0 100n {vdd})
 vneg vneg_src 0 pwl(0 0 6.5u 0 8u -0.15)
 rneg vneg_src vneg 10k
 xcneg vneg 0 cap_cmim w=20u l=20u
-vdown down 0 pwl(0 0 100n {vdd} 6.5u {vdd} 6.51u 0 8u -0.15)
 
 * CONTROLLER'S SMP: high from power-up, as its reset gives it, until the first sampling instant at 30 us
 * EN rises at 6.5 us. The gated case takes SMP and EN as kosar_core does; the ungated one takes SMP alone.
@@ -33,13 +32,13 @@ rin src in 1k
 vlow low_src 0 0
 rlow low_src low 1k
 
-xungated in top_ungated smp_ungated trackb vneg vneg vdd 0 sampler
+xungated in top_ungated smp_ungated trackb vneg vdd 0 sampler
 xua top_ungated 0 cap_cmim w={side*1u} l={side*1u}
 xub top_ungated 0 cap_cmim w={side*1u} l={side*1u}
-xgated in top_gated smp_gated trackb down vneg vdd 0 sampler
+xgated in top_gated smp_gated trackb vneg vdd 0 sampler
 xga top_gated 0 cap_cmim w={side*1u} l={side*1u}
 xgb top_gated 0 cap_cmim w={side*1u} l={side*1u}
-xlow low top_low smp_low trackb_low down vneg vdd 0 sampler
+xlow low top_low smp_low trackb_low vneg vdd 0 sampler
 xla top_low 0 cap_cmim w={side*1u} l={side*1u}
 xlb top_low 0 cap_cmim w={side*1u} l={side*1u}
 .ic v(top_ungated)={vcm} v(top_gated)={vcm} v(top_low)={vcm}
@@ -60,7 +59,7 @@ meas tran boost_pd find charge_gated at=6.4u
 meas tran gate_pd find v(xgated.gate) at=6.4u
 meas tran boost_pd_ungated find charge_ungated at=6.4u
 meas tran gate_pd_ungated find v(xungated.gate) at=6.4u
-* Below about 0.3 V the PMOS halves barely conduct, and the parking pair holds the plate
+* The PMOS halves alone hold the plate in power-down, and below about 0.3 V they barely conduct
 let plate_low = v(top_low)-v(low)
 meas tran plate_low_pd find plate_low at=6.4u
 let plate_low_mv = plate_low_pd*1e3
