@@ -308,7 +308,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
    * - R15
      - From power-up SMP is high, so the bootstrap tracked uncharged: 574 for 626 at slow.
      - High
-     - The samplers take SMP with EN and charge in power-down; parking pairs hold the plates.
+     - The samplers take SMP with EN, and charge in power-down.
      - ``first_conversion``, wake deck from power-up: 0 LSB at every corner
    * - R16
      - DAC held at a full-scale end, comparator firing: its input PMOS passes gate current while CLKC is high.

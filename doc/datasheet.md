@@ -20,7 +20,7 @@ with the digital pins, and level shifters carry its outputs, CLK and EN into the
 | power at tt, VDD, VREF, VCM and VDDD | 3.63 uW at 250 kS/s, 0.320 uW at 16 kS/s, the pump and shifters included (transistors) |
 | controller power at tt, VDDD 0.9 V | 4.08 uW at 250 kS/s, 0.279 uW at 16 kS/s (routed design, an estimate) |
 | figure of merit, P / (2^ENOB fs), 250 kS/s, tt | 39.7 fJ a step with the controller, 18.7 fJ without |
-| power-down current at 85 C, fast | 1023 nA (transistors, hand run; the 10 nA stretch goal is not met) |
+| power-down current at 85 C, fast | 1022 nA (transistors, hand run; the 10 nA stretch goal is not met) |
 
 Every figure here comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 7e05b1f, which ran
 `signoff run` on `signoff/kosar.toml` and `signoff/dac.toml`, unless the text names another run. The SNDR
@@ -64,7 +64,7 @@ on rising edges.
 
 The conversion latency from the sampling instant to DONE is 10 cycles (2.5 us at 250 kS/s). While EN is low
 the samplers' bootstrap capacitors charge from the supplies, and the top plates follow the input through the
-PMOS halves of the switches and, below about 0.3 V, through a parking pair of stacked NMOS. EN's rising edge starts the bootstraps, the release passes two falling edges, and
+PMOS halves of the switches, which conduct only weakly for an input side below about 0.3 V. EN's rising edge starts the bootstraps, the release passes two falling edges, and
 the first frame then starts with its full tracking phase, so its code is valid however long EN was low (first
 conversion after power-up against the second: 0 LSB at every corner, 16 kS/s, transistors, hand runs). VNEG is below VSS by its working depth from the first sampling instant on. EN falling in
 mid-frame abandons the frame without DONE. A SPEED change is synchronised through two falling edges, abandons
@@ -102,7 +102,7 @@ and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 | first conversion after power-up and EN against the second, +0.2 V, 16 kS/s (hand runs) | 2 LSB | 0 | 0 | 0 | transistors |
 | power at 250 kS/s | 5 uW | 3.63 | | | transistors |
 | power at 16 kS/s | 0.5 uW | 0.320 | | | transistors |
-| power-down current (stretch, hand run) | 10 nA | | | 1023 (missed) | transistors |
+| power-down current (stretch, hand run) | 10 nA | | | 1022 (missed) | transistors |
 | DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.08 to 0.31 | 0.08 to 0.31 | 0.07 to 0.31 | model |
 | INL, 10 mismatch seeds a corner | 1 LSB | 0.09 to 0.30 | 0.09 to 0.31 | 0.11 to 0.32 | model |
 | SNDR, 123.96 kHz at 250 kS/s, 4096 samples (hand runs, final tree) | 55 dB | 59.57 | 60.10 | 58.99 | model |

@@ -68,17 +68,23 @@ near threshold.
 The PMOS halves, with their gates at VSS, conduct only while the input is above about |VTP|, and the NMOS
 halves are off while the bootstrap is in hold.
 
-### Fix
+### Attempt: parking pairs
 
-Each sampler has a parking pair: two stacked minimum NMOS from IN to mid and two from mid to TOP, gated by
-DOWN. The pump exports its tie gate as TIE, at VDD while EN is low and on VNEG otherwise, and kosar_core takes
-it to both samplers. In power-down the pairs conduct below VDD - VTN, where the PMOS halves leave off, and
-while running they sit on VNEG like the NMOS halves.
+Each sampler had a parking pair: two stacked minimum NMOS from IN to mid and two from mid to TOP, gated by the
+pump's tie gate, exported as TIE, which is at VDD while EN is low and on VNEG otherwise. In power-down the
+pairs conduct below VDD - VTN, where the PMOS halves leave off, and while running they sit on VNEG like the
+NMOS halves.
 
 A first cut with one 0.15/1 um device a side failed `hold_drift_plates` at fast, 1.44 LSB against 1 (hand
 run). Longer devices leak more on this process: the block hold bench at fast with VNEG at -0.1 V read 2.14,
 1.46 and 0.55 LSB for a single device of L 0.5, 0.3 and 0.13 um, against 0.34 LSB without a pair. Two stacked
-minimum devices a side read 0.44 LSB there and 0.337 LSB on the plates deck, against 0.288 LSB without a pair
-(hand runs at fast). With them the plate on an input at 0 V ends a 6.4 us power-down within 0.3 uV of it at
-all six corners of the block bench, the wake deck still reads 626 twice at slow, and the hold deck on the
-array reads 0.731 LSB at fast against 0.734 LSB without the pairs (hand runs).
+minimum devices a side read 0.44 LSB there and 0.337 LSB on the plates deck, against 0.288 LSB without a pair,
+and the hold deck on the array read 0.731 LSB at fast against 0.734 LSB (hand runs). The plate on an input at
+0 V then ended a 6.4 us power-down within 0.3 uV of it at all six corners of the block bench, and the wake deck
+read 626 twice at every corner in the clean-clone CI run of commit 6ba5ccc.
+
+In that run the sweep deck at tt on mismatch seed 3 found no operating point: gmin and source stepping
+failed, then the transient operating point, and the run stopped at its first time point. With EN low at the
+operating point the tie gate turns the pairs on, so the plates, which the deck starts at VCM, are tied to the
+inputs. The same seed converged at once with the four devices commented out of that run's netlist (hand run).
+The pairs were taken out, and the weakly held plate below 0.3 V stays open in `signoff/pending`.
