@@ -115,7 +115,7 @@ because the items in `signoff/pending` are open; each has its reason there. The 
 `signoff/kosar.toml` (clean clone of commit 7e05b1f) ended SIGNOFF FAIL on the model bench's race described
 above, which is fixed. A clean-clone `.ci/run` of commit 6ba5ccc (2026-12-26), whose samplers carried parking
 pairs that were taken out after it, ended its spec check in ERROR: on mismatch seed 3 the sweep deck found no
-operating point, while the other 22 of its 26 rows were met or stand in `signoff/pending` (wake 0 LSB at every
+operating point, while 22 of its 26 rows were met and three stand in `signoff/pending` (wake 0 LSB at every
 corner, sweep 0 LSB at every corner, SNDR 59.60, 60.03 and 59.01 dB, DNL 0.42 and INL 0.33 LSB worst, hold
 0.731 LSB at fast); its spec check took 99 minutes. The final tree, that circuit without the pairs, was not
 run through the whole CI. Every row and part of the specification is built; what stays open are misses,
