@@ -117,7 +117,7 @@ above, which is fixed. A clean-clone `.ci/run` of commit 6ba5ccc (2026-12-26), w
 pairs that were taken out after it, ended its spec check in ERROR: on mismatch seed 3 the sweep deck found no
 operating point, while 22 of its 26 rows were met and three stand in `signoff/pending` (wake 0 LSB at every
 corner, sweep 0 LSB at every corner, SNDR 59.60, 60.03 and 59.01 dB, DNL 0.42 and INL 0.33 LSB worst, hold
-0.731 LSB at fast); its spec check took 99 minutes. The final tree, that circuit without the pairs, was not
+0.731 LSB at fast); its spec check took 99 minutes and the whole run 117.0 minutes and 713 CPU-minutes, close to CI's 120. The final tree, that circuit without the pairs, was not
 run through the whole CI. Every row and part of the specification is built; what stays open are misses,
 each with its best figure.
 
