@@ -276,7 +276,7 @@ C {lab_pin.sym} 1270 690 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} 1230 720 0 0 {name=l178 lab=SMP}
 C {lab_pin.sym} 1270 750 0 1 {name=l179 lab=smp_n}
 C {lab_pin.sym} 1270 720 0 1 {name=l180 lab=VDD}
-T {light load: five small gates} 1250 770 0 0 0.2 0.2 {}
+T {light load: four small gates} 1250 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 870 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
