@@ -25,7 +25,8 @@ plate with VDD while the base has no path down and follows it through the capaci
 almost nothing and the gate node stops near VDD - |VTP| instead of VDD + VIN. The sampler's new block bench
 (`tb_sampler_wake.sp`, SMP high from power-up, one side at 0.35 V through 1 kohm onto 3.2 pF starting at VCM)
 shows the gate at 0.56 V at slow and the plate still 110 LSB from the input at the end of a 23.5 us tracking
-phase. Through power-down the boost and gate nodes also had no DC path to either supply, so the first code
+phase (figures below from the bench's first version, before its case at 0 V was added; the present one reads
+within 5 LSB of them). Through power-down the boost and gate nodes also had no DC path to either supply, so the first code
 depended on how long EN had been low.
 
 | corner | gate node while tracking | plate error at the end of tracking |
