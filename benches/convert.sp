@@ -7,7 +7,8 @@ KOSAR one conversion at 250 kS/s of a DC input
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
-.option method=gear reltol=3e-4
+* KLU, because the default sparse solver factors this matrix seven times slower at -40 C than at 27 C
+.option method=gear reltol=3e-4 klu
 
 * INPUT: +0.3 V differential, which an ideal converter reads as code 682
 .param vin=0.3

@@ -7,7 +7,8 @@ KOSAR power: integer frames at 16 kS/s, then at 250 kS/s after a rate change mid
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
-.option method=gear reltol=3e-4
+* KLU, because the default sparse solver factors this matrix seven times slower at -40 C than at 27 C
+.option method=gear reltol=3e-4 klu
 
 * INPUT: centre of code 683
 .param code=683

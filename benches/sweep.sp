@@ -8,7 +8,8 @@ KOSAR DC sweep: six code centres at 250 kS/s, common offset removed
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
 * trtol and chgtol keep their defaults, since raised they let the latch fall back to its metastable point
-.option method=gear reltol=3e-4
+* KLU, because the default sparse solver factors this matrix seven times slower at -40 C than at 27 C
+.option method=gear reltol=3e-4 klu
 
 * CODE CENTRES, odd and even, over 0.8 of full scale
 .param code1=103 code2=298 code3=513 code4=606 code5=777 code6=920

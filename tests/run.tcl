@@ -95,9 +95,9 @@ foreach line [split $core "\n"] {
     }
 }
 
-# STRESS LIST OF THE HOLD BENCH
-# The hold bench takes drain, gate and source of every MOS of the p-side sampler and the pump from its own
-# lists, so a device added to either schematic must appear there too.
+# STRESS LIST OF THE HOLD BENCH ON PLATES
+# The hold bench on plates takes drain, gate and source of every MOS of the p-side sampler and the pump from
+# its own lists, so a device added to either schematic must appear there too.
 proc bench_list {text name} {
     if {![regexp "set $name = \\((\[^)\]*)\\)" $text -> body]} {
         return {}
@@ -112,20 +112,20 @@ proc expected_terminals {cell instance outside} {
         if {![string match -nocase xm* [lindex $words 0]] || ![string match sg13_lv_* [lindex $words 5]]} continue
         foreach net [lrange $words 1 3] {
             set key [string toupper $net]
-            lappend terminals [expr {[dict exists $outside $key] ? [dict get $outside $key] : "xcore.$instance.[string tolower $net]"}]
+            lappend terminals [expr {[dict exists $outside $key] ? [dict get $outside $key] : "$instance.[string tolower $net]"}]
         }
     }
     return $terminals
 }
-set hold [slurp [file join $root benches hold.sp]]
+set hold [slurp [file join $root benches hold_plates.sp]]
 set listed {}
 foreach drain [bench_list $hold drains] gate [bench_list $hold gates] source [bench_list $hold sources] {
     lappend listed $drain $gate $source
 }
 set wanted [concat \
-    [expected_terminals sampler xsamp_p {IN inp TOP xcore.top_p SMP xcore.smp_en TRACKB xcore.smpb VNEG xcore.vneg VDD vdd VSS vss}] \
-    [expected_terminals neg_pump xpump {CLK xcore.clk_buf SPD xcore.spd_buf EN xcore.en_buf VNEG xcore.vneg VDD vdd VSS vss}]]
-check "hold bench stress list matches the sampler and pump netlists" {$listed eq $wanted && [llength $wanted] > 0} \
+    [expected_terminals sampler xsamp_p {IN inp TOP top_p SMP smp_en TRACKB smpb VNEG vneg VDD vdd VSS vss}] \
+    [expected_terminals neg_pump xpump {CLK clk SPD spd_buf EN en VNEG vneg VDD vdd VSS vss}]]
+check "hold bench on plates: stress list matches the sampler and pump netlists" {$listed eq $wanted && [llength $wanted] > 0} \
     "[expr {[llength $listed]/3}] devices listed, [expr {[llength $wanted]/3}] in the netlists"
 
 # PUMP SUPPLY LIST OF THE POWER BENCH

@@ -186,8 +186,8 @@ took the core from 788 to 1260 MOS, took 40.0 and 52.8 minutes (247 and 292 CPU-
 |---|---|---|---|
 | `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 33 to 36 min, 59.5 min at slow |
 | `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s, the energy of its frame, the trim's two break-before-make gaps and the two-step order at the drivers; also `make convert` | 3 corners, 4 more in faults | 6.3 to 16.5 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, the comparator idle and the clock at 16 kS/s, input held and swung at both ends; VNEG over the hold; largest device voltage of the sampler and the pump | 3 corners | 33 to 34 min |
-| `benches/hold_plates.sp` | the same drift with both samplers, the comparator and the pump on two cap_cmim plates a side | fast | 1.6 min |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, the comparator idle and the clock at 16 kS/s, input held and swung at both ends | fast | 33 to 34 min |
+| `benches/hold_plates.sp` | the same drift with both samplers, the comparator and the pump on two cap_cmim plates a side; VNEG over the hold; largest device voltage of the p-side sampler and the pump | 3 corners | 1.6 min |
 | `benches/wake.sp` | from power-up (supplies up from 0 in 100 ns, the controller's reset with SMP high before they are up), EN at 6.5 us, +0.2 V at 16 kS/s; the first code against the second; VNEG and the top plates' error at the first sampling instant; 10 ns step | 3 corners | 20 to 29 min (hand runs, up to eight runs on eight cores) |
 | `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5, each supply's share and the pump's | tt | 39 min |
 | `benches/powerdown.sp` | VDD, VREF, VCM, VDDD and input current with EN low, from a transient | fast | 1.2 min |

@@ -217,3 +217,42 @@ decks run the converter at 16 kS/s, where every edge follows a long quiet stretc
 The step is held to 10 ns, as in the hold deck. Hand runs then read the first code equal to the second at tt,
 slow and fast, and the clean-clone CI run of commit 7e05b1f read the same, with VNEG 219, 200 and 144 mV below
 VSS at the first sampling instant. The runs take 18 to 32 minutes against 7 to 10.
+
+## CI timed out on the final tree of 2026-12-26
+
+### What was seen
+
+The CI run of commit bc55502 did not finish within its 120 minutes. Our clean-clone run of commit 6ba5ccc, the
+same circuit with the parking pairs in, had taken 117.0 minutes and 713 CPU-minutes on 8 cores. In that run the
+sweep at the slow corner took 82 minutes against 40 to 44 at typical, and the one conversion took 16 minutes at
+slow against 7 at typical and 8 at fast. The hold deck took 36 to 40 minutes at each of its three corners.
+
+### Cause
+
+We ran the one-conversion deck of the final tree at typical and slow with `rusage all` (hand runs, four
+ngspice runs on the machine, schematic blocks and extracted array and driver):
+
+| corner | solver | accepted | rejected | iterations | load | factor | solve | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | Sparse 1.3 | 8090 | 3236 | 42549 | 533 s | 72 s | 15 s | 646 s |
+| slow | Sparse 1.3 | 8219 | 3311 | 44435 | 592 s | 555 s | 71 s | 1245 s |
+| tt | KLU | 8093 | 3230 | 43233 | 536 s | 23 s | 6 s | 590 s |
+| slow | KLU | 8212 | 3285 | 45281 | 555 s | 25 s | 7 s | 614 s |
+
+The slow corner takes as many time points and iterations as typical. The difference is all in the sparse
+solver, which factors the matrix of 5757 equations in 12.5 ms an iteration at -40 C against 1.7 ms at 27 C; a
+profile of the running process put 40% of its samples in the sparse elimination loop. KLU factors it in
+0.55 ms at both corners. The codes and margins stay: 682 at both corners, energy 11.881 and 9.971 pJ against
+11.882 and 9.969, trim margin 0.476 and 0.650 ns as before, two-step order 0.384 and 0.289 ns against 0.387 and
+0.291. `maxord=2` with KLU gave the same points and iterations as KLU alone.
+
+The hold deck ran at tt and slow only for the rows of VNEG's depth and of device stress. The deck on plates
+carries the same sampler, pump and kit gates, and reads the same figures at fast (VNEG 134.1 mV and 1.737 V
+there, against 134 mV and 1.743 V on the converter) in 2 minutes.
+
+### Fix
+
+- The sweep, wake, power and one-conversion decks use KLU (`.option klu`). The hold, hold-on-plates and
+  power-down decks keep the sparse solver, whose figures the hold rows were judged on.
+- VNEG's depth and the device stress are read from the deck on plates at every corner, and the hold deck on
+  the converter runs at fast alone, for the hold row.

@@ -89,3 +89,17 @@ failed, then the transient operating point, and the run stopped at its first tim
 operating point the tie gate turns the pairs on, so the plates, which the deck starts at VCM, are tied to the
 inputs. The same seed converged at once with the four devices commented out of that run's netlist (hand run).
 The pairs were taken out, and the weakly held plate below 0.3 V stays open in `signoff/pending`.
+
+### Second attempt: the pairs with the plates' start condition dropped
+
+The sweep, one-conversion and power decks start the top plates at VCM with `.ic`, because without the pairs
+they float at the operating point. With the pairs that start condition fights the inputs, so we took the
+circuit of commit 6ba5ccc again with the `.ic` line removed from the sweep deck and ran its operating point on
+the nominal tt run and mismatch seeds 1 to 5 (`signoff sim signoff/kosar.toml sweep --corner tt --samples 5`
+in a copy, each run stopped once its operating point was settled or had failed). With the sparse solver, seed
+3 still found none: gmin stepping, source stepping and the transient operating point failed, with NaN on
+vref, vcm, the inputs and the shifters' nodes. With KLU, which the whole-converter decks now use, none of the
+six had settled after 100 s, when they were stopped: the nominal run and seeds 2 to 4 had failed dynamic gmin
+stepping, and seeds 1 and 5 had reported a singular matrix at the noise nodes of the trim switches' devices.
+The same deck of the present tree, with the start condition and without the pairs, settles on every seed with
+KLU in under two minutes. The start condition is therefore not the cause, and the pairs stay out.
