@@ -256,3 +256,6 @@ there, against 134 mV and 1.743 V on the converter) in 2 minutes.
   power-down decks keep the sparse solver, whose figures the hold rows were judged on.
 - VNEG's depth and the device stress are read from the deck on plates at every corner, and the hold deck on
   the converter runs at fast alone, for the hold row.
+- The wake deck keeps its 10 ns step. With 20 ns it ran through at slow without KLU (626 and 626, VNEG 188.5 mV,
+  the same as at 10 ns), but with KLU at fast it stopped with "timestep too small" at 64.5 us, in the first
+  frame (hand runs).
