@@ -259,3 +259,9 @@ there, against 134 mV and 1.743 V on the converter) in 2 minutes.
 - The wake deck keeps its 10 ns step. With 20 ns it ran through at slow without KLU (626 and 626, VNEG 188.5 mV,
   the same as at 10 ns), but with KLU at fast it stopped with "timestep too small" at 64.5 us, in the first
   frame (hand runs).
+- In the first clean-clone run with KLU (commit 9c48cba), the sweep at slow found no operating point: KLU
+  reported the noise nodes of the trim switches' MOS singular, gmin and source stepping failed, and the run
+  read a garbage 2.5 LSB. That run was stopped. With `rshunt=1e12` (1 Tohm from every node to ground) the
+  operating points of the sweep at tt, slow, fast and mismatch seeds 1 to 5 settled at once (hand runs of
+  that run's decks). The top plates, about 3.3 pF at 0.45 V, lose under 1 nV a frame through it. The
+  one-conversion, wake and power decks settled at every corner run with KLU alone and keep it so.
