@@ -180,7 +180,9 @@ times are wall-clock from the clean-clone CI run of commit 7e05b1f, with up to e
 thread. That whole `.ci/run` took 106.7 minutes and 593 CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes it aims at
 (`signoff/pending`); the runs of commits 3a2f9d5 and 77f8422, before the level shifters and the delay gates
 took the core from 788 to 1260 MOS, took 40.0 and 52.8 minutes (247 and 292 CPU-minutes). Every run may take
-90 minutes (`patience = 3`). The sweep deck is over the ten minutes asked of a transistor run.
+90 minutes (`patience = 3`). The sweep deck is over the ten minutes asked of a transistor run. Since
+2026-12-27 the sweep, one-conversion, wake and power decks use KLU, which halved the one conversion at slow
+(614 s against 1245 s, hand runs), and the hold deck on the array runs at fast alone (note on bench run time).
 
 | bench | purpose | runs in CI | run time |
 |---|---|---|---|
