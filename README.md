@@ -117,8 +117,11 @@ above, which is fixed. A clean-clone `.ci/run` of commit 6ba5ccc (2026-12-26), w
 pairs that were taken out after it, ended its spec check in ERROR: on mismatch seed 3 the sweep deck found no
 operating point, while 22 of its 26 rows were met and three stand in `signoff/pending` (wake 0 LSB at every
 corner, sweep 0 LSB at every corner, SNDR 59.60, 60.03 and 59.01 dB, DNL 0.42 and INL 0.33 LSB worst, hold
-0.731 LSB at fast); its spec check took 99 minutes and the whole run 117.0 minutes and 713 CPU-minutes, close to CI's 120. The final tree, that circuit without the pairs, was not
-run through the whole CI. Every row and part of the specification is built; what stays open are misses,
+0.731 LSB at fast); its spec check took 99 minutes and the whole run 117.0 minutes and 713 CPU-minutes, close to CI's 120. The clean-clone `.ci/run` of commit d533df7
+(2026-12-27, KLU and the hold deck at fast alone) was still in its spec check at 92 minutes, when it had to be
+left: its eight first sweeps read 0 LSB (tt, slow, fast and seeds 1 to 4) in 51 to 56 minutes side by side,
+the agreement 0 LSB, the wake deck at tt 626 twice, and SNDR 59.60, 60.10 and 59.00 dB; the rest had not
+finished, so that tree has not been seen through the whole CI. Every row and part of the specification is built; what stays open are misses,
 each with its best figure.
 
 ## Getting started
