@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := sampler bp_driver comparator phase_gen trim_switch neg_pump level_shift
+LEAVES := sampler bp_driver comparator phase_gen trim_switch neg_pump level_shift lvl_delay
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/ctrl/kosar_ctrl_cosim.so
 CORNER ?= tt

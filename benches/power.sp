@@ -7,8 +7,8 @@ KOSAR power: integer frames at 16 kS/s, then at 250 kS/s after a rate change mid
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
-* KLU, because the default sparse solver factors this matrix seven times slower at -40 C than at 27 C
-.option method=gear reltol=3e-4 klu
+* The sparse solver, not KLU: at 16 kS/s KLU ran this deck 1.15 to 1.3 times slower (note on bench run time).
+.option method=gear reltol=3e-4
 
 * INPUT: centre of code 683
 .param code=683
@@ -51,7 +51,9 @@ xload9 l9 d9 vddd 0 sg13g2_inv_1
 xload0 l0 d0 vddd 0 sg13g2_inv_1
 xloaddone ldone done vddd 0 sg13g2_inv_1
 
-.tran 10n 180u 0 50n
+* The step is held to 10 ns, which ran the 16 kS/s frames more than twice as fast as 50 ns and as fast as
+* 20 ns (note on bench run time).
+.tran 10n 175.8u 0 10n
 .control
 save @n.xadc.xcore.xpump.xm1.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm3.nsg13_lv_pmos[ids]
 + @n.xadc.xcore.xpump.xm5.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm6.nsg13_lv_pmos[ids]
@@ -78,11 +80,12 @@ let drawn_vddd = -v(vddd)*i(vddd)
 let drawn_vdd = -v(vdd)*i(vdd)
 let drawn_vref = -v(vref_src)*i(vref)
 
-* FRAMES: slow between DONE 1 and 2, fast between DONE 4 and 6, counted from the rising edges
+* FRAMES: slow between DONE 1 and 2, fast between DONE 4 and 5, counted from the rising edges; the input
+* is held, so every frame at one rate draws the same, and the run ends after DONE 5
 meas tran slow_start when v(done)=0.5 rise=1
 meas tran slow_stop when v(done)=0.5 rise=2
 meas tran fast_start when v(done)=0.5 rise=4
-meas tran fast_stop when v(done)=0.5 rise=6
+meas tran fast_stop when v(done)=0.5 rise=5
 meas tran slow_energy integ drawn from=$&slow_start to=$&slow_stop
 meas tran fast_energy integ drawn from=$&fast_start to=$&fast_stop
 meas tran slow_energy_vcm integ drawn_vcm from=$&slow_start to=$&slow_stop
@@ -106,9 +109,9 @@ let vref_slow_uw = slow_energy_vref/(slow_stop - slow_start)*1e6
 let vref_fast_uw = fast_energy_vref/(fast_stop - fast_start)*1e6
 let vddd_slow_uw = slow_energy_vddd/(slow_stop - slow_start)*1e6
 let vddd_fast_uw = fast_energy_vddd/(fast_stop - fast_start)*1e6
-let vref_charge_cu = -fast_vref_charge/2/unit_charge
+let vref_charge_cu = -fast_vref_charge/unit_charge
 let vref_charge_slow_cu = -slow_vref_charge/unit_charge
-let vcm_charge_cu = -fast_vcm_charge/2/unit_charge
+let vcm_charge_cu = -fast_vcm_charge/unit_charge
 print fast_uw slow_uw vdd_fast_uw vdd_slow_uw vref_fast_uw vref_slow_uw
 print vcm_fast_uw vcm_slow_uw vddd_fast_uw vddd_slow_uw vref_charge_cu vref_charge_slow_cu vcm_charge_cu
 
@@ -150,13 +153,11 @@ meas tran code2 find code when v(done)=0.5 fall=2
 meas tran code3 find code when v(done)=0.5 fall=3
 meas tran code4 find code when v(done)=0.5 fall=4
 meas tran code5 find code when v(done)=0.5 fall=5
-meas tran code6 find code when v(done)=0.5 fall=6
-let spread = vector(5)
+let spread = vector(4)
 let spread[0] = abs(code2 - code1)
 let spread[1] = abs(code3 - code1)
 let spread[2] = abs(code4 - code1)
 let spread[3] = abs(code5 - code1)
-let spread[4] = abs(code6 - code1)
 let switch_error_lsb = vecmax(spread)
 print code1 code3 switch_error_lsb
 .endc

@@ -7,8 +7,8 @@ KOSAR wake: first conversion after power-up and EN against the second, at 16 kS/
 .include $ROOT/blocks/kosar_core/kosar_core.spice
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
-* KLU, because the default sparse solver factors this matrix seven times slower at -40 C than at 27 C
-.option method=gear reltol=3e-4 klu
+* The sparse solver, not KLU: at 16 kS/s KLU ran this deck 1.15 to 1.3 times slower (note on bench run time).
+.option method=gear reltol=3e-4
 
 * INPUT: centre of code 626, each side near mid-rail
 .param code=626

@@ -278,10 +278,11 @@ yet, the row says so and the item stands in ``signoff/pending``.
        typical), so the plate passed straight to its new rail before the VCM phase: 110 Cu of net VCM charge
        a conversion against -0.9 before.
      - Medium
-     - PH1 takes CLK through a short kit delay gate after its shifter and LVL passes three delay gates, so PH1
-       rises after MID has fallen from the last move and before LVL moves (note on the two-step order).
-     - ``two_step_order`` on the one conversion: 0.388, 0.336 and 0.128 ns at tt, slow and fast (CI run of
-       commit 7e05b1f), 0.281 and 0.285 ns at the two supply crossings (hand runs)
+     - PH1 takes CLK through a short kit delay gate after its shifter and LVL passes lvl_delay, a
+       long-channel inverter at 1.2 to 1.4 times three kit delay gates, so PH1 rises after MID has fallen
+       from the last move and before LVL moves (note on the two-step order).
+     - ``two_step_order`` on the one conversion: 0.391, 0.699 and 0.110 ns at tt, slow and fast, 0.262 and
+       0.344 ns at fast with 1.08 V and at slow with 1.32 V (hand runs of 2026-12-27 with lvl_delay)
    * - R12
      - With every register behind a clock gate, Verilator's two-state start left the registers of shut gates
        at their power-up value: the first frame after EN at 16 kS/s kept SMP low and read 1023 for 683.

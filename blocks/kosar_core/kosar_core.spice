@@ -34,68 +34,50 @@ xatrack track smp_buf smp_late VDD VSS sg13g2_and2_1
 xntrack trackb smp_buf smp_late VDD VSS sg13g2_nand2_1
 * A driver sends its plate to VCM while MID and PH1 are both high. PH1 must therefore rise after MID has
 * fallen from the last move and before LVL moves. MID comes from the controller through its shifter, PH1
-* from CLK through its shifter, a short delay gate and phase_gen, and LVL through its shifter and three delay
-* gates, so PH1 sits inside the window at every corner. With LVL one gate behind MID and CLK straight into
-* phase_gen, the new rail device turned on for a few hundred picoseconds at each two-step move, and VREF and
-* VCM paid for the glitch; the shifters moved PH1 and MID apart again (note on the two-step order).
+* from CLK through its shifter, a short delay gate and phase_gen, and LVL through its shifter and lvl_delay,
+* so PH1 sits inside the window at every corner. lvl_delay's long-channel inverter follows the corners as
+* the kit's delay gates do, at 1.2 to 1.4 times the delay of three of them, with six devices in place of 24.
+* With LVL one gate behind MID and CLK straight into phase_gen, the new rail device turned on for a few
+* hundred picoseconds at each two-step move, and VREF and VCM paid for the glitch; the shifters moved PH1
+* and MID apart again (note on the two-step order).
 xls_lvl9 LVL9 lvl_s9 lvl_n9 VDDD VDD VSS level_shift
-xdlvl9 lvl_d9 lvl_s9 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl9b lvl_e9 lvl_d9 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl9c lvl_buf9 lvl_e9 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl9 lvl_s9 lvl_buf9 VDD VSS lvl_delay
 xilvl9 lvlb9 lvl_buf9 VDD VSS sg13g2_inv_1
 xls_mid9 MID9 mid_buf9 mid_n9 VDDD VDD VSS level_shift
 xls_lvl8 LVL8 lvl_s8 lvl_n8 VDDD VDD VSS level_shift
-xdlvl8 lvl_d8 lvl_s8 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl8b lvl_e8 lvl_d8 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl8c lvl_buf8 lvl_e8 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl8 lvl_s8 lvl_buf8 VDD VSS lvl_delay
 xilvl8 lvlb8 lvl_buf8 VDD VSS sg13g2_inv_1
 xls_mid8 MID8 mid_buf8 mid_n8 VDDD VDD VSS level_shift
 xls_lvl7 LVL7 lvl_s7 lvl_n7 VDDD VDD VSS level_shift
-xdlvl7 lvl_d7 lvl_s7 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl7b lvl_e7 lvl_d7 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl7c lvl_buf7 lvl_e7 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl7 lvl_s7 lvl_buf7 VDD VSS lvl_delay
 xilvl7 lvlb7 lvl_buf7 VDD VSS sg13g2_inv_1
 xls_mid7 MID7 mid_buf7 mid_n7 VDDD VDD VSS level_shift
 xls_lvl6 LVL6 lvl_s6 lvl_n6 VDDD VDD VSS level_shift
-xdlvl6 lvl_d6 lvl_s6 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl6b lvl_e6 lvl_d6 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl6c lvl_buf6 lvl_e6 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl6 lvl_s6 lvl_buf6 VDD VSS lvl_delay
 xilvl6 lvlb6 lvl_buf6 VDD VSS sg13g2_inv_1
 xls_mid6 MID6 mid_buf6 mid_n6 VDDD VDD VSS level_shift
 xls_lvl5 LVL5 lvl_s5 lvl_n5 VDDD VDD VSS level_shift
-xdlvl5 lvl_d5 lvl_s5 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl5b lvl_e5 lvl_d5 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl5c lvl_buf5 lvl_e5 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl5 lvl_s5 lvl_buf5 VDD VSS lvl_delay
 xilvl5 lvlb5 lvl_buf5 VDD VSS sg13g2_inv_1
 xls_mid5 MID5 mid_buf5 mid_n5 VDDD VDD VSS level_shift
 xls_lvl4 LVL4 lvl_s4 lvl_n4 VDDD VDD VSS level_shift
-xdlvl4 lvl_d4 lvl_s4 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl4b lvl_e4 lvl_d4 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl4c lvl_buf4 lvl_e4 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl4 lvl_s4 lvl_buf4 VDD VSS lvl_delay
 xilvl4 lvlb4 lvl_buf4 VDD VSS sg13g2_inv_1
 xls_mid4 MID4 mid_buf4 mid_n4 VDDD VDD VSS level_shift
 xls_lvl3 LVL3 lvl_s3 lvl_n3 VDDD VDD VSS level_shift
-xdlvl3 lvl_d3 lvl_s3 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl3b lvl_e3 lvl_d3 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl3c lvl_buf3 lvl_e3 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl3 lvl_s3 lvl_buf3 VDD VSS lvl_delay
 xilvl3 lvlb3 lvl_buf3 VDD VSS sg13g2_inv_1
 xls_mid3 MID3 mid_buf3 mid_n3 VDDD VDD VSS level_shift
 xls_lvl2 LVL2 lvl_s2 lvl_n2 VDDD VDD VSS level_shift
-xdlvl2 lvl_d2 lvl_s2 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl2b lvl_e2 lvl_d2 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl2c lvl_buf2 lvl_e2 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl2 lvl_s2 lvl_buf2 VDD VSS lvl_delay
 xilvl2 lvlb2 lvl_buf2 VDD VSS sg13g2_inv_1
 xls_mid2 MID2 mid_buf2 mid_n2 VDDD VDD VSS level_shift
 xls_lvl1 LVL1 lvl_s1 lvl_n1 VDDD VDD VSS level_shift
-xdlvl1 lvl_d1 lvl_s1 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl1b lvl_e1 lvl_d1 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl1c lvl_buf1 lvl_e1 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl1 lvl_s1 lvl_buf1 VDD VSS lvl_delay
 xilvl1 lvlb1 lvl_buf1 VDD VSS sg13g2_inv_1
 xls_mid1 MID1 mid_buf1 mid_n1 VDDD VDD VSS level_shift
 xls_lvl0 LVL0 lvl_s0 lvl_n0 VDDD VDD VSS level_shift
-xdlvl0 lvl_d0 lvl_s0 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl0b lvl_e0 lvl_d0 VDD VSS sg13g2_dlygate4sd3_1
-xdlvl0c lvl_buf0 lvl_e0 VDD VSS sg13g2_dlygate4sd3_1
+xdlvl0 lvl_s0 lvl_buf0 VDD VSS lvl_delay
 xilvl0 lvlb0 lvl_buf0 VDD VSS sg13g2_inv_1
 xls_mid0 MID0 mid_buf0 mid_n0 VDDD VDD VSS level_shift
 

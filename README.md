@@ -169,7 +169,8 @@ last `signoff run` of `signoff/kosar.toml` (`SPEC=` names another run's spec fol
 | comparator | `blocks/comparator/comparator.sch` | PMOS-input integrating preamplifier, NMOS latch, output latch held through CLKC low |
 | phase_gen | `blocks/phase_gen/phase_gen.sch` | CLKC = CLK and CONV, PH1 pulse after each falling edge |
 | level_shift | `blocks/level_shift/level_shift.sch` | VDDD to VDD: a latch of two NMOS pull-downs and two PMOS stacks, an always-on transmission gate that matches the true input's delay to its complement's, and output inverters giving OUT and OUTB |
-| kosar_core | `blocks/kosar_core/kosar_core.spice` | both samplers (SMP with EN) and arrays, the pump, 20 drivers, four trim switches, comparator, phase_gen, wire loads between blocks, 25 level shifters for the VDDD nets (LVL then through two delay gates), the decisions' buffers on VDDD |
+| lvl_delay | `blocks/lvl_delay/lvl_delay.sch` | the late copy of each LVL: an always-on transmission gate, a long-channel inverter (L = 1.5 um) that sets the delay and follows the corners as the kit's delay gates do, and an output inverter; six devices in place of three kit delay gates |
+| kosar_core | `blocks/kosar_core/kosar_core.spice` | both samplers (SMP with EN) and arrays, the pump, 20 drivers, four trim switches, comparator, phase_gen, wire loads between blocks, 25 level shifters for the VDDD nets (LVL then through lvl_delay), the decisions' buffers on VDDD |
 | kosar_ctrl | `rtl/kosar_ctrl.sv` | frame, sequence, reset and SPEED rules; outputs registered on the falling edge from one shared inverted clock, through six kit clock gates that open only on the edges where their registers change |
 | kosar_adc | `blocks/kosar_adc/kosar_adc.spice` | kosar_core and kosar_ctrl through d_cosim and Verilator |
 | kosar_model | `model/kosar_model.sv` | real-number model around kosar_ctrl: sampled charge on CT plus Cp, both arrays' weights and trim units, two-step plate moves with their VREF and VCM charge, sampler Ron(V), kT/C, comparator offset and noise |
@@ -212,6 +213,7 @@ took the core from 788 to 1260 MOS, took 40.0 and 52.8 minutes (247 and 292 CPU-
 | `blocks/bp_driver/tb_bp_driver.sp` | two-step settling of the MSB plate and its VREF and VCM charge | by hand | 11 s |
 | `blocks/phase_gen/tb_phase_gen.sp` | PH1 width in both modes, CLKC delay and energy | by hand | 46 s |
 | `blocks/level_shift/tb_level_shift.sp` | delays, high time of a 4 MHz clock, static current, energy and device voltage, at the corners and at the supply crossings | by hand | 21 s |
+| `blocks/lvl_delay/tb_lvl_delay.sp` | delay, edges and input charge against three kit delay gates behind the same shifter, swing, supply current, at the corners and crossings written in it | by hand | 52 s |
 
 The block benches were run once more at four corner crossings (slow and cold, fast and hot at 1.08 V, and the
 passives against the transistors both ways); the table and the misses are in the note on corner crossings.

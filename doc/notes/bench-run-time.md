@@ -265,3 +265,75 @@ there, against 134 mV and 1.743 V on the converter) in 2 minutes.
   operating points of the sweep at tt, slow, fast and mismatch seeds 1 to 5 settled at once (hand runs of
   that run's decks). The top plates, about 3.3 pF at 0.45 V, lose under 1 nV a frame through it. The
   one-conversion, wake and power decks settled at every corner run with KLU alone and keep it so.
+
+## CI timed out again on the final tree of 2026-12-27
+
+### What was seen
+
+The CI run of commit 28b9271 did not finish within its 120 minutes; its output ends inside the spec check
+of signoff/kosar.toml. Our clean-clone run of commit d533df7, the same circuit and decks, was stopped at
+103 minutes. By then it had run two waves of whole-converter runs on eight cores:
+
+| run | start | length |
+|---|---|---|
+| agreement's sweep, sweep at tt, slow and fast, seeds 1 to 4 | 0 min | 51 to 56 min |
+| sweep seed 5 | 52 min | 49 min |
+| wake at tt and fast | 53 min | 31 and 42 min |
+| hold at fast | 54 min | 43 min |
+| power at tt, wake at slow | 52 and 53 min | over 50 min, unfinished |
+| one conversion at tt, slow and fast | 84 to 86 min | 10 to 11 min |
+
+### Cause
+
+Nine whole-converter sweeps (the agreement bench's own, three corners and five seeds) are the first rows, and
+eight run at once, so the ninth starts only when the first wave ends; the power deck (2.6 frames at 16 kS/s
+and 4.4 at 250 kS/s) and the three wake runs are each about as long as a sweep, so the second wave is as long
+as the first, and the faults' four one-conversion runs follow. With eight runs side by side each ran about
+1.6 times slower than alone on this machine (a sweep alone took about 33 minutes by the one-conversion deck's
+rate). A profile of the one-conversion deck (perf, 60 s of a KLU run at typical) put 65% of the samples in
+the PSP model's evaluation and 12% more in its maths library calls, so run time follows the number of MOS:
+1294 in the schematic of kosar_adc, of which 264 in the kit's delay gates (three on each LVL, three on SMP).
+
+### Fix
+
+- **lvl_delay on each LVL.** Six devices (an always-on gate, an inverter of L = 1.5 um that sets the delay
+  and an output inverter) replace the three kit delay gates, 180 MOS fewer. The one-conversion deck at
+  typical (direct ngspice runs with `rusage all`, four to six other runs on the machine) took 479 s against
+  525 s, 42192 iterations against 42858, with the same code (682) and trim margin (0.476 ns), 11.735 pJ
+  against 11.881 pJ, and a two-step order of 0.391 ns against 0.384 ns. At slow and fast it read 682 with
+  order 0.699 and 0.110 ns and trim 0.650 and 0.362 ns; at fast with 1.08 V and at slow with 1.32 V 682,
+  order 0.262 and 0.344 ns, trim 0.504 and 0.428 ns (`signoff sim ... convert`, schematic blocks, hand runs).
+  At fast the order is set by MID falling before the next PH1 at bit 7, which lvl_delay does not touch
+  (0.108 ns there in a run of the tree before it). The sweep at typical read 103, 298, 513, 606, 777 and
+  920 in 39 minutes with five to seven other runs on the machine.
+- **The power deck measures one frame at 250 kS/s** (DONE 4 to 5) in place of two, and ends after DONE 5,
+  4.2 us sooner. The input is held, so every frame at one rate draws the same charge.
+- **The 16 kS/s decks: a 10 ns step and the sparse solver.** Copies of the power and wake decks at typical
+  (lvl_delay in the core, direct ngspice runs started side by side, five to nine runs on the machine) were
+  compared by how far each had got after the same time:
+
+  | deck | setting | simulated after 8 min |
+  |---|---|---|
+  | power | KLU, 50 ns step | 18.9 us |
+  | power | KLU, 20 ns step | 41.6 us |
+  | power | KLU, 10 ns step | 43 us |
+  | power | KLU, 5 ns step | 35.2 us |
+  | wake | KLU, 50 ns step | 16.9 us after 7 min, against 35.2 us at 10 ns |
+
+  At 16 minutes the power deck had reached 109 us with the sparse solver against 95 us with KLU (10 ns), and
+  the wake deck 112.6 us against the 21 minutes that KLU took to the same point. The whole wake run with KLU
+  and 10 ns took 1538 s, 139917 iterations at 28187 accepted and 6105 rejected points, 1395 s of it in device
+  evaluation, and read 626 and 626 with VNEG 217.8 mV. The power deck now limits its step to 10 ns, the wake
+  deck keeps 10 ns, and both go back to the sparse solver. In the clean-clone CI runs the wake deck had taken
+  18, 18 and 27 minutes at tt, fast and slow with the sparse solver (commit 6ba5ccc) and 31, 42 and over
+  50 with KLU (commit d533df7, a machine about 1.2 times slower by its sweeps). The one-conversion and sweep
+  decks keep KLU, which ran the one conversion at 590 s against 646 s at typical and halved it at slow.
+
+### Tried and not taken
+
+- Clock edges of 0.2 ns in place of 1 ns on the one-conversion deck: 478 s against 479 s, and the two-step
+  order fell from 0.391 to 0.191 ns.
+- The hold deck with KLU, or with a 50 ns step: its first case (sampled at the positive end, held) read a
+  drift of 0.046 LSB (KLU, 50 ns), 0.336 LSB (sparse, 50 ns) and 0.733 LSB as built (sparse, 10 ns), in
+  14, 10 and 13 minutes. The figure moves by more than half an LSB with the solver and the step, as the
+  pending row on the hold deck's numerical drift says, so the deck stays as it is.
