@@ -17,16 +17,19 @@ with the digital pins, and level shifters carry its outputs, CLK and EN into the
 | input | differential, +-VREF full scale (+-0.9 V), each side 0 to 0.9 V around VCM |
 | SNDR near Nyquist, 250 kS/s | 59.57 dB at tt, 58.99 dB worst corner (model) |
 | DNL, INL over 10 mismatch seeds a corner | 0.31 LSB, 0.32 LSB worst (model) |
-| power at tt, VDD, VREF, VCM and VDDD | 3.63 uW at 250 kS/s, 0.320 uW at 16 kS/s, the pump and shifters included (transistors) |
+| power at tt, VDD, VREF, VCM and VDDD | 3.60 uW at 250 kS/s, 0.315 uW at 16 kS/s, the pump and shifters included (transistors, CI run of commit bf42faf) |
 | controller power at tt, VDDD 0.9 V | 4.08 uW at 250 kS/s, 0.279 uW at 16 kS/s (routed design, an estimate) |
-| figure of merit, P / (2^ENOB fs), 250 kS/s, tt | 39.7 fJ a step with the controller, 18.7 fJ without |
-| power-down current at 85 C, fast | 1022 nA (transistors, hand run; the 10 nA stretch goal is not met) |
+| figure of merit, P / (2^ENOB fs), 250 kS/s, tt | 39.6 fJ a step with the controller, 18.5 fJ without |
+| power-down current at 85 C, fast | 791 nA (transistors, CI run of commit bf42faf; the 10 nA stretch goal is not met) |
 
 Every figure here comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 7e05b1f, which ran
 `signoff run` on `signoff/kosar.toml` and `signoff/dac.toml`, unless the text names another run. The SNDR
 figures come from hand runs of the dynamic bench on the final tree (`signoff sim signoff/kosar.toml dynamic
 --corner tt,slow,fast`), because in that CI run the model bench read D at the instant DONE rose, before every
-clock-gated register of D had loaded, and read 4.7 dB; it now reads D 1 ps later. Transistor
+clock-gated register of D had loaded, and read 4.7 dB; it now reads D 1 ps later. The transistor rows of the
+specification table, the power table, the power-down currents and the off-level table come from the
+`.ci/run` of 2026-12-27 on a clean clone of commit bf42faf, after lvl_delay took the place of the kit delay
+gates on each LVL. Transistor
 figures simulate the half array and the bottom-plate driver from their Magic extraction (capacitance only) and
 the other blocks from their schematics with junction areas and estimated wire loads between blocks. Model
 figures come from `kosar_model`, whose parameters the same bench took from block simulations at its corner and
@@ -66,7 +69,7 @@ The conversion latency from the sampling instant to DONE is 10 cycles (2.5 us at
 the samplers' bootstrap capacitors charge from the supplies, and the top plates follow the input through the
 PMOS halves of the switches, which conduct only weakly for an input side below about 0.3 V. EN's rising edge starts the bootstraps, the release passes two falling edges, and
 the first frame then starts with its full tracking phase, so its code is valid however long EN was low (first
-conversion after power-up against the second: 0 LSB at every corner, 16 kS/s, transistors, hand runs). VNEG is below VSS by its working depth from the first sampling instant on. EN falling in
+conversion after power-up against the second: 0 LSB at every corner, 16 kS/s, transistors, CI run of commit bf42faf). VNEG is below VSS by its working depth from the first sampling instant on. EN falling in
 mid-frame abandons the frame without DONE. A SPEED change is synchronised through two falling edges, abandons
 the frame without DONE and restarts the tracking phase.
 
@@ -89,20 +92,20 @@ and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | DC sweep, worst residual after the mean offset, 6 points, 250 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
-| the same sweep, 5 mismatch seeds | 2 LSB | 0 to 0.83 | | | transistors |
+| the same sweep, 5 mismatch seeds | 2 LSB | 0 to 0.5 | | | transistors |
 | one conversion of +0.3 V against code 682 (own row) | 2 LSB | 0 | 0 | 0 | transistors |
-| energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.86 | | | transistors |
-| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.476 | 0.655 | 0.362 | transistors |
-| two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.388 | 0.336 | 0.128 | transistors |
+| energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.74 | | | transistors |
+| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.476 | 0.650 | 0.362 | transistors |
+| two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.391 | 0.699 | 0.110 | transistors |
 | hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.73 | transistors |
 | hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
-| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 212 | 194 | 135 | transistors |
-| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 219 | 200 | 144 | transistors |
-| largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.68 | 1.63 | 1.75 (missed) | transistors |
-| first conversion after power-up and EN against the second, +0.2 V, 16 kS/s (hand runs) | 2 LSB | 0 | 0 | 0 | transistors |
-| power at 250 kS/s | 5 uW | 3.63 | | | transistors |
-| power at 16 kS/s | 0.5 uW | 0.320 | | | transistors |
-| power-down current (stretch, hand run) | 10 nA | | | 1022 (missed) | transistors |
+| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 211 | 191 | 134 | transistors |
+| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 218 | 189 | 144 | transistors |
+| largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.70 | 1.65 | 1.74 (missed) | transistors |
+| first conversion after power-up and EN against the second, +0.2 V, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
+| power at 250 kS/s | 5 uW | 3.60 | | | transistors |
+| power at 16 kS/s | 0.5 uW | 0.315 | | | transistors |
+| power-down current (stretch) | 10 nA | | | 791 (missed) | transistors |
 | DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.08 to 0.31 | 0.08 to 0.31 | 0.07 to 0.31 | model |
 | INL, 10 mismatch seeds a corner | 1 LSB | 0.09 to 0.30 | 0.09 to 0.31 | 0.11 to 0.32 | model |
 | SNDR, 123.96 kHz at 250 kS/s, 4096 samples (hand runs, final tree) | 55 dB | 59.57 | 60.10 | 58.99 | model |
@@ -133,10 +136,10 @@ the typical Liberty scaled to 0.9 V.
 
 | rate | VDD | of which the pump | VREF | VCM | VDDD, bench | analog total | controller | whole converter |
 |---|---|---|---|---|---|---|---|---|
-| 250 kS/s | 2.72 uW | 0.091 uW | 0.856 uW | 0.006 uW | 0.050 uW | 3.63 uW | 4.08 uW | 7.72 uW |
-| 16 kS/s | 0.260 uW | 0.021 uW | 0.055 uW | 0.0002 uW | 0.004 uW | 0.320 uW | 0.279 uW | 0.599 uW |
+| 250 kS/s | 2.68 uW | 0.090 uW | 0.855 uW | 0.007 uW | 0.050 uW | 3.60 uW | 4.08 uW | 7.68 uW |
+| 16 kS/s | 0.255 uW | 0.021 uW | 0.055 uW | 0.0002 uW | 0.004 uW | 0.315 uW | 0.279 uW | 0.594 uW |
 
-VREF gives 668 Cu*VREF a conversion at 250 kS/s (Cu = 6.32 fF) and VCM a net 10. The model draws 483.5 and no
+VREF gives 668 Cu*VREF a conversion at 250 kS/s (Cu = 6.32 fF) and VCM a net 11. The model draws 483.5 and no
 net VCM charge at the same code, on the extracted weights (the agreement bench prints it). The difference is the
 extracted array's wiring between bottom plates of different bits and to the substrate, which the model leaves
 out (note on switching charge).
@@ -152,11 +155,11 @@ estimate scaled by the square of VDDD (0.81 V and 0.99 V against 0.9 V), a rough
 | slow | 9.69 | 2.49 uW | 3.31 uW | 12.0 fJ | 28.1 fJ |
 | fast | 9.51 | 5.00 uW | 4.94 uW | 27.5 fJ | 54.7 fJ |
 
-From the power bench at typical instead, the figure is 18.7 fJ a step for the analog supplies and 39.7 fJ for
-the whole converter at 250 kS/s, and 25.7 and 48.2 fJ at 16 kS/s, where the ENOB of 250 kS/s is assumed.
+From the power bench at typical instead, the figure is 18.5 fJ a step for the analog supplies and 39.6 fJ for
+the whole converter at 250 kS/s, and 25.4 and 47.8 fJ at 16 kS/s, where the ENOB of 250 kS/s is assumed.
 
-With EN low and the clock stopped, the fast corner draws 901 nA from VDD, 13 nA from VREF, 10 nA from VCM and
-79 nA from VDDD, and 6.0 nA flows into each input; the trim's join is open, since the controller holds SMP high.
+With EN low and the clock stopped, the fast corner draws 689 nA from VDD, 12 nA from VREF, 10 nA from VCM and
+79 nA from VDDD, and 1.7 and 3.1 nA flow into the two inputs; the trim's join is open, since the controller holds SMP high.
 The controller's own leakage with EN low is 23 nW at the fast Liberty (flow script), beside these currents.
 
 ## Off-level below VSS
@@ -169,9 +172,9 @@ low a switch ties VNEG to VSS. The depth follows the PMOS threshold, as does the
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| VNEG below VSS, worst over the hold at 16 kS/s | 212 mV | 194 mV | 135 mV | transistors |
-| VNEG below VSS at the first sampling instant after EN | 219 mV | 200 mV | 144 mV | transistors |
-| largest device voltage in the sampler with its own level shifter, and the pump | 1.68 V | 1.63 V | 1.75 V | transistors |
+| VNEG below VSS, worst over the hold at 16 kS/s | 211 mV | 191 mV | 134 mV | transistors |
+| VNEG below VSS at the first sampling instant after EN | 218 mV | 189 mV | 144 mV | transistors |
+| largest device voltage in the sampler with its own level shifter, and the pump | 1.70 V | 1.65 V | 1.74 V | transistors |
 
 ## Offset
 

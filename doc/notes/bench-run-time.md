@@ -337,3 +337,15 @@ the PSP model's evaluation and 12% more in its maths library calls, so run time 
   drift of 0.046 LSB (KLU, 50 ns), 0.336 LSB (sparse, 50 ns) and 0.733 LSB as built (sparse, 10 ns), in
   14, 10 and 13 minutes. The figure moves by more than half an LSB with the solver and the step, as the
   pending row on the hold deck's numerical drift says, so the deck stays as it is.
+
+### The clean-clone run of commit bf42faf
+
+`.ci/run` on a clean clone of commit bf42faf (2026-12-27, eight cores, HOME from mktemp, CI=true, one hand
+run of ours on the machine for its first 13 minutes) ended SIGNOFF OPEN on both configurations in 102.4
+minutes and 639 CPU-minutes. The first wave (agreement, three sweeps and four seeds) took 38 to 44 minutes;
+the second held the fifth seed (38), the power deck (46.5), the hold deck (43.5) and the wake deck (23, 23
+and 40 at tt, fast and slow); the one conversion took 6.4 to 7.2 minutes, and the faults 14 after the spec
+check. Against the run of commit d533df7 the waves are 10 to 15 minutes shorter each, but the power, hold and
+wake-at-slow runs are still as long as a sweep, so the run needs two full waves whatever the sweep's length;
+the next cut has to take devices or time points out of every whole-converter run, or a second wave's worth of
+runs out of CI.
