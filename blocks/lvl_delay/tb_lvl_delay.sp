@@ -94,6 +94,22 @@ let inner_top_mv = (max(vecmax(v(xdut.slow)), vecmax(v(xdut.mid))) - supply)*1e3
 let inner_bottom_mv = min(vecmin(v(xdut.slow)), vecmin(v(xdut.mid)))*1e3
 print out_crossings out_top_mv out_bottom_mv inner_top_mv inner_bottom_mv
 
+* DEVICE VOLTAGE: the largest |VGS|, |VGD| or |VDS| of the cell (inner nodes against the rails and each
+* other), and of the last kit delay gate's inner nodes against the rails, against the kit's 1.5 V
+let rail = v(vdd)
+let vs = v(xdut.slow)
+let vm = v(xdut.mid)
+let vo = v(out)
+let dut_pairs = vector(5)
+let dut_pairs[0] = max(vecmax(abs(rail - vs)), vecmax(abs(vs)))
+let dut_pairs[1] = max(vecmax(abs(rail - vm)), vecmax(abs(vm)))
+let dut_pairs[2] = max(vecmax(abs(rail - vo)), vecmax(abs(vo)))
+let dut_pairs[3] = vecmax(abs(vs - vm))
+let dut_pairs[4] = vecmax(abs(vm - vo))
+let device_v = vecmax(dut_pairs)
+let chain_device_v = max(max(vecmax(abs(rail - v(xgate3.net2))), vecmax(abs(v(xgate3.net2)))), max(vecmax(abs(rail - v(xgate3.net3))), vecmax(abs(v(xgate3.net3)))))
+print device_v chain_device_v
+
 * SUPPLY CURRENT
 * Average over one clock period with both edges, then the last 40 ns of each state.
 * The cell's input charge comes from its shifter, so it is listed apart as the charge of the rising edge.

@@ -208,7 +208,7 @@ time).
 | `blocks/bp_driver/tb_bp_driver.sp` | two-step settling of the MSB plate and its VREF and VCM charge | by hand | 11 s |
 | `blocks/phase_gen/tb_phase_gen.sp` | PH1 width in both modes, CLKC delay and energy | by hand | 46 s |
 | `blocks/level_shift/tb_level_shift.sp` | delays, high time of a 4 MHz clock, static current, energy and device voltage, at the corners and at the supply crossings | by hand | 21 s |
-| `blocks/lvl_delay/tb_lvl_delay.sp` | delay, edges and input charge against three kit delay gates behind the same shifter, swing, supply current, at the corners and crossings written in it | by hand | 52 s |
+| `blocks/lvl_delay/tb_lvl_delay.sp` | delay, edges and input charge against three kit delay gates behind the same shifter, swing, supply current, largest device voltage (1.517 V at fast against 1.508 V for the kit gate, pending), at the corners and crossings written in it | by hand | 52 s |
 
 The block benches were run once more at four corner crossings (slow and cold, fast and hot at 1.08 V, and the
 passives against the transistors both ways); the table and the misses are in the note on corner crossings.
