@@ -76,7 +76,9 @@ set drains = ( inp inp xsamp_p.mid xsamp_p.mid xsamp_p.boost xsamp_p.gate
 + xsamp_p.hold_level xsamp_p.hold_level xsamp_p.hold1 xsamp_p.hold2
 + xsamp_p.hold3 xsamp_p.hold4 xsamp_p.track_up xsamp_p.track_level
 + xsamp_p.track_level xsamp_p.track1 xsamp_p.track2 xsamp_p.track3
-+ xsamp_p.track4 xsamp_p.smp_n xsamp_p.smp_n xpump.en_n xpump.en_n
++ xsamp_p.track4 xsamp_p.smp_n xsamp_p.smp_n inp xsamp_p.mid xsamp_p.park
++ xsamp_p.park xsamp_p.park
++ xpump.en_n xpump.en_n
 + xpump.spd_n xpump.spd_n xpump.phase_n_16k xpump.phase_n_16k xpump.phase_n_16k
 + xpump.phase_n_16k xpump.stack1_16k xpump.stack2_16k xpump.phase_16k
 + xpump.phase_16k xpump.gate_plate_16k xpump.gate_plate_16k xpump.gate_plate_16k
@@ -96,7 +98,8 @@ set gates = ( xsamp_p.gate smpb xsamp_p.gate smpb xsamp_p.gate
 + xsamp_p.hold_level smp_en smp_en smp_en xsamp_p.track_level
 + xsamp_p.track_level xsamp_p.track_level xsamp_p.track_level xsamp_p.smp_n
 + xsamp_p.smp_n xsamp_p.smp_n xsamp_p.hold_level xsamp_p.hold_level
-+ xsamp_p.hold_level xsamp_p.hold_level smp_en smp_en en en
++ xsamp_p.hold_level xsamp_p.hold_level smp_en smp_en xsamp_p.park xsamp_p.park
++ smpb smpb xsamp_p.track_level en en
 + spd_buf spd_buf clk en xpump.spd_n clk en
 + xpump.spd_n xpump.phase_n_16k xpump.phase_n_16k xpump.phase_n_16k
 + xpump.running xpump.phase_n_16k xpump.running xpump.phase_n_16k
@@ -114,7 +117,8 @@ set sources = ( xsamp_p.mid xsamp_p.mid top_p top_p vdd xsamp_p.boost
 + xsamp_p.pull1 xsamp_p.pull2 xsamp_p.pull3 vneg vdd xsamp_p.hold_up
 + xsamp_p.hold1 xsamp_p.hold2 xsamp_p.hold3 xsamp_p.hold4 vneg vdd
 + xsamp_p.track_up xsamp_p.track1 xsamp_p.track2 xsamp_p.track3 xsamp_p.track4
-+ vneg vdd vss vdd vss vdd vss vdd vdd vdd xpump.stack1_16k xpump.stack2_16k vss vdd vss vdd
++ vneg vdd vss xsamp_p.mid top_p xsamp_p.hold_level vneg vneg
++ vdd vss vdd vss vdd vdd vdd xpump.stack1_16k xpump.stack2_16k vss vdd vss vdd
 + vdd xpump.stack3_16k vss vdd vss vdd vss vss vss vss vss vneg vneg vdd vdd vdd
 + xpump.stack1_250k xpump.stack2_250k vss vdd vss vdd vdd xpump.stack3_250k vss vdd vss vdd
 + vss vss vss vss vss vneg vneg vss vdd vss vdd vss vdd vss vdd vneg vneg )
@@ -133,6 +137,7 @@ save v(clk) v(en) v(inp) v(vdd) v(vss) v(smp_en) v(smpb) v(xsamp_p.smp_n) v(spd_
 + v(xsamp_p.mid) v(xsamp_p.pass_n) v(xsamp_p.pull1) v(xsamp_p.pull2)
 + v(xsamp_p.pull3) v(xsamp_p.track1) v(xsamp_p.track2) v(xsamp_p.track3)
 + v(xsamp_p.track4) v(xsamp_p.track_level) v(xsamp_p.track_up)
++ v(xsamp_p.park)
 let results = vector(4)
 let depth = vector(4)
 let stress = vector(4)

@@ -307,10 +307,10 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - ``sndr`` at every corner: 59.57, 60.10 and 58.99 dB (hand runs on the final tree); the sampler fault
        reads 43.64 and 43.04 dB at tt and slow in a patched copy
    * - R15
-     - From power-up SMP is high, so the bootstrap tracked uncharged: 574 for 626 at slow.
+     - SMP high from power-up: the bootstrap tracked uncharged (574 for 626, slow); plates below 0.3 V floated in power-down.
      - High
-     - The samplers take SMP with EN, and charge in power-down.
-     - ``first_conversion``, wake deck from power-up: 0 LSB at every corner
+     - SMP taken with EN; parking switches on in power-down alone.
+     - ``first_conversion``, ``powerdown_plates``
    * - R16
      - DAC held at a full-scale end, comparator firing: its input PMOS passes gate current while CLKC is high.
      - Low

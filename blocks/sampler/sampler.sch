@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {PORTS} -200 -560 0 0 0.3 0.3 {}
-T {SMP runs the bootstrap and the NMOS halves, TRACKB the PMOS halves alone. In power-down kosar_core holds SMP low and TRACKB low, so the bootstrap capacitor is charged from the supplies and the plate follows the input through the PMOS halves.} -200 -620 0 0 0.2 0.2 {}
+T {SMP runs the bootstrap and the NMOS halves, TRACKB the PMOS halves alone. In power-down kosar_core holds SMP low and TRACKB low, so the bootstrap capacitor is charged from the supplies and the plate follows the input through the PMOS halves and the parking switches.} -200 -620 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -500 0 0 {name=p1 lab=IN}
 C {iopin.sym} -100 -500 0 0 {name=p2 lab=TOP}
 C {ipin.sym} -200 -470 0 0 {name=p3 lab=SMP}
@@ -284,3 +284,45 @@ C {lab_pin.sym} 1270 840 0 1 {name=l181 lab=smp_n}
 C {lab_pin.sym} 1230 870 0 0 {name=l182 lab=SMP}
 C {lab_pin.sym} 1270 900 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1270 870 0 1 {name=l184 lab=VSS}
+T {PARKING SWITCHES} 1250 -400 0 0 0.3 0.3 {}
+T {The PMOS halves barely conduct below about 0.3 V, so in power-down mid and TOP reach the input there through these. park is at VDD in power-down and on VNEG otherwise. Minimum size: longer devices leak more in hold on this process, and stacked pairs left nodes that only leakage held.} 1250 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -280 0 0 {name=M33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1270 -310 0 1 {name=l201 lab=IN}
+C {lab_pin.sym} 1230 -280 0 0 {name=l202 lab=park}
+C {lab_pin.sym} 1270 -250 0 1 {name=l203 lab=mid}
+C {lab_pin.sym} 1270 -280 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -280 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1470 -310 0 1 {name=l205 lab=mid}
+C {lab_pin.sym} 1430 -280 0 0 {name=l206 lab=park}
+C {lab_pin.sym} 1470 -250 0 1 {name=l207 lab=TOP}
+C {lab_pin.sym} 1470 -280 0 1 {name=l208 lab=VSS}
+T {PARKING GATE} 1250 -120 0 0 0.3 0.3 {}
+T {park is at VDD only while SMP and TRACKB are both low, which is power-down (SMP is gated by EN, TRACKB is not), and on VNEG otherwise. At the sampling instant TRACKB rises before hold_level, which follows SMP through the level shifter.} 1250 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -20 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1470 -50 0 1 {name=l217 lab=hold_level}
+C {lab_pin.sym} 1430 -20 0 0 {name=l218 lab=TRACKB}
+C {lab_pin.sym} 1470 10 0 1 {name=l219 lab=park}
+C {lab_pin.sym} 1470 -20 0 1 {name=l220 lab=VDD}
+T {passes hold_level, VDD in power-down; minimum, so TRACKB's edges barely kick park} 1450 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -20 0 0 {name=M36 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1670 -50 0 1 {name=l225 lab=park}
+C {lab_pin.sym} 1630 -20 0 0 {name=l226 lab=TRACKB}
+C {lab_pin.sym} 1670 10 0 1 {name=l227 lab=VNEG}
+C {lab_pin.sym} 1670 -20 0 1 {name=l228 lab=VSS}
+T {minimum: park holds only two gates} 1650 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 -20 0 0 {name=M37 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1870 -50 0 1 {name=l229 lab=park}
+C {lab_pin.sym} 1830 -20 0 0 {name=l230 lab=track_level}
+C {lab_pin.sym} 1870 10 0 1 {name=l231 lab=VNEG}
+C {lab_pin.sym} 1870 -20 0 1 {name=l232 lab=VSS}
+T {track_level swings VDD to VNEG, so VGS = 0 when off} 1850 30 0 0 0.2 0.2 {}

@@ -38,18 +38,19 @@ let supply = @vdd[dc]
 set drains = ( in in xdut.mid xdut.mid xdut.boost xdut.gate xdut.pass_n in xdut.base xdut.pass_n xdut.pass_n
 + xdut.gate xdut.gate_stack xdut.pull1 xdut.pull2 xdut.pull3 xdut.hold_up xdut.hold_level xdut.hold_level
 + xdut.hold1 xdut.hold2 xdut.hold3 xdut.hold4 xdut.track_up xdut.track_level xdut.track_level xdut.track1
-+ xdut.track2 xdut.track3 xdut.track4 xdut.smp_n xdut.smp_n )
++ xdut.track2 xdut.track3 xdut.track4 xdut.smp_n xdut.smp_n in xdut.mid xdut.park xdut.park xdut.park )
 set gates = ( xdut.gate smpb xdut.gate smpb xdut.gate xdut.pass_n xdut.gate xdut.gate xdut.smp_n smp xdut.gate
 + vdd xdut.hold_level xdut.hold_level xdut.hold_level xdut.hold_level smp smp smp xdut.track_level
 + xdut.track_level xdut.track_level xdut.track_level xdut.smp_n xdut.smp_n xdut.smp_n xdut.hold_level
-+ xdut.hold_level xdut.hold_level xdut.hold_level smp smp )
++ xdut.hold_level xdut.hold_level xdut.hold_level smp smp xdut.park xdut.park smpb smpb xdut.track_level )
 set sources = ( xdut.mid xdut.mid top top vdd xdut.boost xdut.boost xdut.base vss xdut.base xdut.base
 + xdut.gate_stack xdut.pull1 xdut.pull2 xdut.pull3 vneg vdd xdut.hold_up xdut.hold1 xdut.hold2 xdut.hold3
-+ xdut.hold4 vneg vdd xdut.track_up xdut.track1 xdut.track2 xdut.track3 xdut.track4 vneg vdd vss )
++ xdut.hold4 vneg vdd xdut.track_up xdut.track1 xdut.track2 xdut.track3 xdut.track4 vneg vdd vss
++ xdut.mid top xdut.hold_level vneg vneg )
 save v(top) v(smp) v(in) v(smpb) v(vdd) v(vss) v(vneg) i(vneg) v(xdut.smp_n)
 + v(xdut.base) v(xdut.boost) v(xdut.gate) v(xdut.gate_stack) v(xdut.hold1) v(xdut.hold2) v(xdut.hold3) v(xdut.hold4)
 + v(xdut.hold_level) v(xdut.hold_up) v(xdut.mid) v(xdut.pass_n) v(xdut.pull1) v(xdut.pull2) v(xdut.pull3)
-+ v(xdut.track1) v(xdut.track2) v(xdut.track3) v(xdut.track4) v(xdut.track_level) v(xdut.track_up)
++ v(xdut.track1) v(xdut.track2) v(xdut.track3) v(xdut.track4) v(xdut.track_level) v(xdut.track_up) v(xdut.park)
 
 * cases 0 to 3 at VNEG = -0.1 V, 4 to 7 at the deepest level the pump may reach, VDD - 1.5 V
 compose sampled_levels values 0.9 0.9 0 0 0.9 0.9 0 0

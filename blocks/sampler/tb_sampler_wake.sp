@@ -59,7 +59,7 @@ meas tran boost_pd find charge_gated at=6.4u
 meas tran gate_pd find v(xgated.gate) at=6.4u
 meas tran boost_pd_ungated find charge_ungated at=6.4u
 meas tran gate_pd_ungated find v(xungated.gate) at=6.4u
-* The PMOS halves alone hold the plate in power-down, and below about 0.3 V they barely conduct
+* The PMOS halves barely conduct below about 0.3 V, and there the parking switches hold the plate in power-down
 let plate_low = v(top_low)-v(low)
 meas tran plate_low_pd find plate_low at=6.4u
 let plate_low_mv = plate_low_pd*1e3

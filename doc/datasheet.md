@@ -67,7 +67,8 @@ on rising edges.
 
 The conversion latency from the sampling instant to DONE is 10 cycles (2.5 us at 250 kS/s). While EN is low
 the samplers' bootstrap capacitors charge from the supplies, and the top plates follow the input through the
-PMOS halves of the switches, which conduct only weakly for an input side below about 0.3 V. EN's rising edge starts the bootstraps, the release passes two falling edges, and
+PMOS halves of the switches and, below about 0.3 V on an input side, through two minimum parking switches a
+sampler that conduct in power-down alone, so no node floats. EN's rising edge starts the bootstraps, the release passes two falling edges, and
 the first frame then starts with its full tracking phase, so its code is valid however long EN was low (first
 conversion after power-up against the second: 0 LSB at every corner, 16 kS/s, transistors, CI run of commit bf42faf). VNEG is below VSS by its working depth from the first sampling instant on. EN falling in
 mid-frame abandons the frame without DONE. A SPEED change is synchronised through two falling edges, abandons

@@ -103,3 +103,47 @@ six had settled after 100 s, when they were stopped: the nominal run and seeds 2
 stepping, and seeds 1 and 5 had reported a singular matrix at the noise nodes of the trim switches' devices.
 The same deck of the present tree, with the start condition and without the pairs, settles on every seed with
 KLU in under two minutes. The start condition is therefore not the cause, and the pairs stay out.
+
+### Third attempt: parking switches on a gate of their own (the fix)
+
+The pairs of the first two attempts were on at every operating point, since the decks solve it with EN low.
+The decks solve it with d_cosim's outputs at zero, so SMP is low there, while in a chip's power-down the
+controller's reset holds SMP high. The switches now take a gate of their own inside the sampler, `park`: a
+minimum PMOS passes hold_level (VDD while SMP is low) to it while TRACKB is low, and two minimum NMOS pull it
+to VNEG while TRACKB or track_level is high. It is at VDD only while SMP, which kosar_core gates with EN, and
+TRACKB, which it does not, are both low: that is power-down. At the decks' operating point TRACKB is high and
+the switches are off, so the operating point sees the former circuit with five more devices a sampler. At the
+sampling instant TRACKB rises before hold_level, which follows SMP through the sampler's own shifter.
+
+Each step was run by hand with `signoff sim --samples 0` or with the sampler's block benches, on 2026-12-27:
+
+- **Two series PMOS of L 1 um (a NOR) as the pull-up, and stacked pairs.** The node between the PMOS floated
+  whenever one of them was off, and TRACKB's edge through the long gate kicked it to -0.81 V: 2.13 V across
+  the upper PMOS on the deck on plates at fast, against 1.74 V for the rest of the sampler and the pump. The
+  single PMOS from hold_level replaced it.
+- **Stacked pairs with the single PMOS.** The plates deck at fast read 0.346 LSB and VNEG 133.1 mV, and the
+  sweep deck's operating point settled on the nominal tt run and on mismatch seeds 1 to 5 (runs stopped
+  after it). But the wake deck at slow stopped with "timestep too small" at 24.3 us, inside the first
+  tracking phase. Each pair left a node between two off devices that only leakage held, which we took for
+  the likely cause, and one minimum switch a side took their place.
+- **One minimum switch a side (as built).** Block benches: a plate over an input at 0 V ends the 6.4 us
+  power-down within 6.2 nV, 0.61 nV and 88 nV of it at tt, slow and fast (425, 129 and 339 mV before), and
+  the gated tracking figures move by under 0.01 LSB. The hold bench at fast reads 0.554 LSB against 0.338,
+  with 1.67 nA into VNEG in hold against 0.83. The tracking bench at fast reads the same on-resistance and
+  74.9 dB, with 0.83 fF on the plate against 0.68 fF. At tt it reads 72.4 dB against 73.0 dB. Converter: the
+  plates deck at fast reads 0.431 LSB against 0.287 LSB, VNEG 133.1 mV against 134.1 mV and a largest device
+  voltage of 1.722 V against 1.737 V (CI run of bf42faf). The wake deck reads 626 twice at tt and fast, with VNEG 217.3 and
+  143.8 mV at the first sampling instant, and at slow, where the stacked pairs had stopped, 626 twice with
+  VNEG 188.1 mV. On the plates deck at fast TRACKB rises 0.31 ns before hold_level at the sampling instant,
+  and over the first case's frame park stays at or below -0.123 V once EN is high.
+
+### The power-down deck reads it
+
+The power-down deck now starts as the wake deck does, with every supply up from 0 in 100 ns and the
+controller's reset loaded before they are up. Its inputs rise with VCM and move to 0 V and VREF at 1 us, and
+`powerdown_plates` reads each plate and middle node against its input at 20 us: 0.00034, 0.00046 and 0.00017
+LSB at tt, slow and fast. With the parking switches' gates on track_level (the planted fault) the plate over
+0 V stays 230, 252 and 171 LSB away. Solved with the supplies already up, the deck found no operating point at
+slow with the sparse solver. That happened with the inputs at the ends and the former circuit, and with the
+inputs at mid-scale and the stacked pairs. KLU with 1 Tohm on every node settled it, but the runs at tt and
+fast were stopped after more than three times the sparse solver's run time.
