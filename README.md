@@ -32,7 +32,7 @@ delay, so neither side of the join ever meets the other.
 ## Results
 
 The full table, with power by supply, offset, the DNL and INL plots, the spectrum and both layouts, is in the
-datasheet (`doc/datasheet.md`). The figures below come from `.ci/run` on a clean clone of commit bf42faf,
+datasheet (`doc/datasheet.md`). The figures below come from `.ci/run` on a clean clone of commit 0777579,
 2026-12-27 (`signoff run` on both configurations, eight cores, HOME empty), unless a row names another run.
 Transistor rows simulate the half array and the driver from their Magic extraction (capacitance only) and the other blocks from
 their schematics with junction areas and estimated wire loads. Model rows come from `kosar_model`, whose
@@ -44,22 +44,23 @@ estimate from .noise. Controller power is an estimate from OpenROAD on the route
 | DC sweep, worst residual after the mean offset, 250 kS/s | 2 LSB | 0 | 0 | 0 | transistors | met |
 | the same sweep on 5 mismatch seeds | 2 LSB | 0 to 0.5 | | | transistors | met |
 | one conversion of +0.3 V against code 682 (own row) | 2 LSB | 0 | 0 | 0 | transistors | met |
-| energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.74 | | | transistors | met |
-| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.476 | 0.650 | 0.362 | transistors | met |
-| two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.391 | 0.699 | 0.110 | transistors | met |
+| energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.73 | | | transistors | met |
+| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.459 | 0.622 | 0.351 | transistors | met |
+| two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.391 | 0.744 | 0.128 | transistors | met |
 | hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.73 | transistors | met, figure numerically uncertain |
-| hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors | met |
-| VNEG below VSS, worst over the hold, 16 kS/s (own row) | 100 mV | 211 | 191 | 134 | transistors | met |
-| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 218 | 189 | 144 | transistors | met |
-| largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.70 | 1.65 | 1.74 | transistors | missed, pending |
+| hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.43 | transistors | met |
+| VNEG below VSS, worst over the hold, 16 kS/s (own row) | 100 mV | 211 | 190 | 133 | transistors | met |
+| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 217 | 188 | 144 | transistors | met |
+| largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.70 | 1.65 | 1.72 | transistors | missed, pending |
 | first conversion after power-up and EN against the second, +0.2 V, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors | met |
-| power at 250 kS/s, VDD, VREF, VCM and VDDD (pump 0.090) | 5 uW | 3.60 | | | transistors | met |
+| power at 250 kS/s, VDD, VREF, VCM and VDDD (pump 0.090) | 5 uW | 3.59 | | | transistors | met |
 | power at 16 kS/s (pump 0.021) | 0.5 uW | 0.315 | | | transistors | met |
-| power-down current (stretch): VDD, VREF, VCM and VDDD | 10 nA | | | 791 (689, 12, 10, 79) | transistors | missed, stretch |
-| DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.36 | 0.31 | 0.36 | model | met |
-| INL, 10 mismatch seeds a corner | 1 LSB | 0.28 | 0.26 | 0.26 | model | met |
-| SNDR, 123.96 kHz at 250 kS/s, 4096 samples | 55 dB | 59.60 | 60.10 | 59.00 | model | met |
-| SNDR (stretch) | 57 dB | 59.60 | 60.10 | 59.00 | model | met |
+| power-down current (stretch): VDD, VREF, VCM and VDDD | 10 nA | 20.0 | 1.35 | 796 (692, 15, 10, 79) | transistors | missed, stretch |
+| top plates and middle nodes against their inputs, at 0 V and VREF, after 19 us of power-down (own row) | 1 LSB | 0.00034 | 0.00046 | 0.00017 | transistors | met |
+| DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.25 | 0.27 | 0.27 | model | met |
+| INL, 10 mismatch seeds a corner | 1 LSB | 0.24 | 0.24 | 0.23 | model | met |
+| SNDR, 123.96 kHz at 250 kS/s, 4096 samples | 55 dB | 59.58 | 60.08 | 58.97 | model | met |
+| SNDR (stretch) | 57 dB | 59.58 | 60.08 | 58.97 | model | met |
 | model against transistors at the sweep's six points | 1 LSB | 0 | | | model, transistors | met |
 | controller bench failures; outputs unknown after reset | 0; 0 | 0; 0 | | | Icarus | met |
 | controller routing violations | 0 | 0 | | | OpenROAD | met |
@@ -101,7 +102,7 @@ every TopMetal1 edge a fringe to the substrate that Metal5 does not shield. The 
 and the sweep reads the ideal codes at every corner (note on the top-plate parasitic of the drawn half array).
 
 The power bench prints the charge of one conversion at code 683 and 250 kS/s: VREF supplies 668 Cu*VREF and
-VCM a net 7.6. The model, on the same run's extracted weights, draws 483.5 and none from VCM at that code; the
+VCM a net 10.7. The model, on the same run's extracted weights, draws 483.5 and none from VCM at that code; the
 extracted array's wiring between plates adds the rest (note on switching charge).
 
 ## Sign-off
@@ -110,11 +111,11 @@ extracted array's wiring between plates adds the rest (note on switching charge)
 `signoff/kosar.limits.toml` and the drawn core (DRC, LVS, extraction and its own rows) against
 `signoff/dac.toml`. Only a last line of SIGNOFF PASS is signed off. The drawn core's run ends SIGNOFF OPEN,
 because the items in `signoff/pending` are open; each has its reason there. The clean-clone `.ci/run` of
-commit bf42faf (2026-12-27, eight cores, HOME from mktemp, CI=true) ended SIGNOFF OPEN on both
-configurations, exit 0: 23 of the 26 items of the spec check of signoff/kosar.toml passed, and the three missed (device stress
+commit 0777579 (2026-12-27, eight cores, HOME from mktemp, CI=true) ended SIGNOFF OPEN on both
+configurations, exit 0: 24 of the 27 items of the spec check of signoff/kosar.toml passed, and the three missed (device stress
 and the controller's two power rows) stand in `signoff/pending`, the drawn core's run was open only on the
-top-plate parasitic, and all four planted faults of the converter and the layout fault of the drawn core were
-caught. It took 102.4 minutes and 639 CPU-minutes. Every row and part of the specification is built; what
+top-plate parasitic, and all five planted faults of the converter and the layout fault of the drawn core were
+caught. It took 124.4 minutes and 764 CPU-minutes, over the 120 minutes that CI gets (`signoff/pending`). Every row and part of the specification is built; what
 stays open are misses, each with its best figure.
 
 ## Getting started
@@ -172,11 +173,15 @@ last `signoff run` of `signoff/kosar.toml` (`SPEC=` names another run's spec fol
 
 Converter benches and the drawn core's benches are in `benches/` and are run by `signoff` at each corner;
 block benches sit beside their schematics and are run by hand at the corner written in them. Converter bench
-times are wall-clock from the clean-clone CI run of commit bf42faf (2026-12-27), with up to eight runs sharing
-eight cores (one hand run of ours shared the machine for its first 13 minutes); block bench times are hand runs on one thread. That whole `.ci/run` took 102.4 minutes and 639
-CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes it aims at (`signoff/pending`): nine
-whole-converter sweeps (the agreement bench's, three corners and five seeds) fill the eight cores for 38 to 44
-minutes, the ninth and the power, hold and wake decks take as long again, and the faults 14 minutes after.
+times are wall-clock from the clean-clone CI run of commit 0777579 (2026-12-27), with up to eight runs sharing
+eight cores; block bench times are hand runs on one thread. That whole `.ci/run` took 124.4 minutes and 764
+CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes it aims at and over the 120 minutes that
+CI gets (`signoff/pending`): nine whole-converter sweeps (the agreement bench's, three corners and five seeds)
+fill the eight cores for 43 to 47 minutes, the ninth and the power, hold and wake decks take as long again,
+and the faults 26 minutes after. The run of commit bf42faf, one day earlier on the same kind of machine,
+took 102.4 minutes and 639 CPU-minutes; the one-conversion deck at tt, four runs side by side on this
+machine, took 519 s on the core of commit dc0c940 and 537 s on that of 0777579, which adds the parking
+switches (hand runs), so most of the difference is the machine's speed on the day.
 The runs of commits 3a2f9d5 and 77f8422, before the level shifters and the delay gates took the core from
 788 to 1260 MOS, took 40.0 and 52.8 minutes (247 and 292 CPU-minutes). Every run may take 90 minutes
 (`patience = 3`). The sweep deck is over the ten minutes asked of a transistor run. The sweep and
@@ -188,20 +193,20 @@ time).
 
 | bench | purpose | runs in CI | run time |
 |---|---|---|---|
-| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 38 to 44 min |
-| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s, the energy of its frame, the trim's two break-before-make gaps and the two-step order at the drivers; also `make convert` | 3 corners, 4 more in faults | 6.4 to 7.2 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, the comparator idle and the clock at 16 kS/s, input held and swung at both ends | fast | 43.5 min |
-| `benches/hold_plates.sp` | the same drift with both samplers, the comparator and the pump on two cap_cmim plates a side; VNEG over the hold; largest device voltage of the p-side sampler and the pump | 3 corners | 2.8 to 2.9 min |
-| `benches/wake.sp` | from power-up (supplies up from 0 in 100 ns, the controller's reset with SMP high before they are up), EN at 6.5 us, +0.2 V at 16 kS/s; the first code against the second; VNEG and the top plates' error at the first sampling instant; 10 ns step | 3 corners | 23 min, 40 min at slow |
-| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5, each supply's share and the pump's; 10 ns step | tt | 46.5 min |
-| `benches/powerdown.sp` | from power-up with EN low: VDD, VREF, VCM, VDDD and input current, and each top plate and middle node against its input once the input sides have moved to 0 V and VREF | 3 corners, 3 more in a fault | 1.7 min |
-| `benches/model.tcl linearity` | array, comparator and sampler at the run's corner and seed, then an 18432-conversion ramp through the model; DNL and INL | 3 corners, 10 seeds each | 1.0 to 1.4 min |
-| `benches/model.tcl dynamic` | the same block runs, then a 4096-sample sine at 123.96 kHz through the model; SNDR | 3 corners, 3 more in a fault | 0.8 to 0.9 min |
-| `benches/model.tcl agreement` | the same block runs, the transistor sweep, and the model at the sweep's six inputs | tt | 41.7 min |
+| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 43 to 47 min |
+| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s, the energy of its frame, the trim's two break-before-make gaps and the two-step order at the drivers; also `make convert` | 3 corners, 4 more in faults | 9.3 to 9.4 min |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, the comparator idle and the clock at 16 kS/s, input held and swung at both ends | fast | 51.5 min |
+| `benches/hold_plates.sp` | the same drift with both samplers, the comparator and the pump on two cap_cmim plates a side; VNEG over the hold; largest device voltage of the p-side sampler and the pump | 3 corners | 4.2 to 4.5 min |
+| `benches/wake.sp` | from power-up (supplies up from 0 in 100 ns, the controller's reset with SMP high before they are up), EN at 6.5 us, +0.2 V at 16 kS/s; the first code against the second; VNEG and the top plates' error at the first sampling instant; 10 ns step; every supply is at 0 V at its operating point, which at slow ngspice finds only by its transient fallback (signoff notes it) | 3 corners | 27 min, 45 min at slow |
+| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5, each supply's share and the pump's; 10 ns step | tt | 54.4 min |
+| `benches/powerdown.sp` | from power-up with EN low: VDD, VREF, VCM, VDDD and input current, and each top plate and middle node against its input once the input sides have moved to 0 V and VREF | 3 corners, 3 more in a fault | 1.8 to 3.1 min |
+| `benches/model.tcl linearity` | array, comparator and sampler at the run's corner and seed, then an 18432-conversion ramp through the model; DNL and INL | 3 corners, 10 seeds each | 1.4 to 2.7 min |
+| `benches/model.tcl dynamic` | the same block runs, then a 4096-sample sine at 123.96 kHz through the model; SNDR | 3 corners, 3 more in a fault | 1.0 to 1.1 min |
+| `benches/model.tcl agreement` | the same block runs, the transistor sweep, and the model at the sweep's six inputs | tt | 44.6 min |
 | `tests/ctrl/ctrl_test.tcl` | the controller's reset test and self-checking bench around the model, in Icarus | once, 1 more in a fault | 3 s |
-| `flow/run_flow.tcl` | kosar_ctrl through the stock OpenROAD flow, timed at the slow and fast Liberty corners and at 0.81 V (slow Liberty with the delay ratio that `flow/derate.sp` measures on the kit cells), power from a gate-level run of the self-checking bench at both rates, leakage with EN low (`flow/leakage.sp` scales it to VDDD) | once | 4.4 min |
+| `flow/run_flow.tcl` | kosar_ctrl through the stock OpenROAD flow, timed at the slow and fast Liberty corners and at 0.81 V (slow Liberty with the delay ratio that `flow/derate.sp` measures on the kit cells), power from a gate-level run of the self-checking bench at both rates, leakage with EN low (`flow/leakage.sp` scales it to VDDD) | once | 6.4 min |
 | `benches/dac_weights.sp` | bit weights and TOP parasitic of the extracted half array, from an AC run | 3 corners | 1 s |
-| `benches/dac_driver.sp` | the extracted driver's MSB-plate step up and down through VCM at 250 kS/s | 3 corners | 8 to 9 s |
+| `benches/dac_driver.sp` | the extracted driver's MSB-plate step up and down through VCM at 250 kS/s | 3 corners | 13 to 14 s |
 | `layout/dac_core.tcl` | draws cdac and bp_driver in Magic and measures LU.b and wide-line spaces | `make layout` | 1 s |
 | `blocks/sampler/tb_sampler_track.sp` | on-resistance over the input range, settling, injection, sine tracking | by hand | 1.7 min |
 | `blocks/sampler/tb_sampler_wake.sp` | the first tracking phase after power-up and EN, with SMP taken with EN and with SMP alone; the bootstrap's power-down state, and a plate on an input side at 0 V through power-down | by hand | 2 s |
@@ -218,13 +223,13 @@ passives against the transistors both ways); the table and the misses are in the
 
 ## Planted faults
 
-| fault | slip | aimed at | result in the clean-clone CI run of commit bf42faf |
+| fault | slip | aimed at | result in the clean-clone CI run of commit 0777579 |
 |---|---|---|---|
 | `n_driver_on_p_level` | the n-side C7 driver on the p-side level | `convert_error` | code 512 for 682 at every corner, caught |
 | `comparator_tail_to_vdd` | the preamplifier tail pulled to VDD in reset | `convert_energy` | 92.8 pJ against 20, caught |
 | `cdac_c8_unit_on_c7` | one C8 unit of the layout on the C7 bus | `cdac_weight` | 1.0 unit at every corner, caught |
 | `sampler_boost_cap_to_vss` | the sampler's bootstrap capacitor on VSS in place of its switched plate | `sndr` (model) | 43.1 to 51.5 dB at the three corners, caught |
-| `sampler_parking_gate_on_track_level` | the sampler's parking switches gated by track_level in place of park | `powerdown_plates` | 230, 252 and 171 LSB at tt, slow and fast (hand runs in a patched copy), caught |
+| `sampler_parking_gate_on_track_level` | the sampler's parking switches gated by track_level in place of park | `powerdown_plates` | 230, 252 and 171 LSB at tt, slow and fast, caught |
 | `late_abandon_at_cycle_13` | the controller's late abandon compares the SPEED stage one edge early | `ctrl_bench` | caught |
 
 ## Repository

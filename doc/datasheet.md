@@ -15,21 +15,15 @@ with the digital pins, and level shifters carry its outputs, CLK and EN into the
 | resolution | 10 bits, offset binary, 512 at mid-scale |
 | sample rate | 250 kS/s (SPEED high) or 16 kS/s (SPEED low), clock 16 times the rate |
 | input | differential, +-VREF full scale (+-0.9 V), each side 0 to 0.9 V around VCM |
-| SNDR near Nyquist, 250 kS/s | 59.57 dB at tt, 58.99 dB worst corner (model) |
-| DNL, INL over 10 mismatch seeds a corner | 0.31 LSB, 0.32 LSB worst (model) |
-| power at tt, VDD, VREF, VCM and VDDD | 3.60 uW at 250 kS/s, 0.315 uW at 16 kS/s, the pump and shifters included (transistors, CI run of commit bf42faf) |
+| SNDR near Nyquist, 250 kS/s | 59.58 dB at tt, 58.97 dB worst corner (model) |
+| DNL, INL over 10 mismatch seeds a corner | 0.27 LSB, 0.24 LSB worst (model) |
+| power at tt, VDD, VREF, VCM and VDDD | 3.59 uW at 250 kS/s, 0.315 uW at 16 kS/s, the pump and shifters included (transistors) |
 | controller power at tt, VDDD 0.9 V | 4.08 uW at 250 kS/s, 0.279 uW at 16 kS/s (routed design, an estimate) |
-| figure of merit, P / (2^ENOB fs), 250 kS/s, tt | 39.6 fJ a step with the controller, 18.5 fJ without |
-| power-down current at 85 C, fast | 791 nA (transistors, CI run of commit bf42faf; the 10 nA stretch goal is not met) |
+| figure of merit, P / (2^ENOB fs), 250 kS/s, tt | 39.4 fJ a step with the controller, 18.5 fJ without |
+| power-down current at 85 C, fast | 796 nA (transistors; the 10 nA stretch goal is not met) |
 
-Every figure here comes from the `.ci/run` of 2026-12-25 on a clean clone of commit 7e05b1f, which ran
-`signoff run` on `signoff/kosar.toml` and `signoff/dac.toml`, unless the text names another run. The SNDR
-figures come from hand runs of the dynamic bench on the final tree (`signoff sim signoff/kosar.toml dynamic
---corner tt,slow,fast`), because in that CI run the model bench read D at the instant DONE rose, before every
-clock-gated register of D had loaded, and read 4.7 dB; it now reads D 1 ps later. The transistor rows of the
-specification table, the power table, the power-down currents and the off-level table come from the
-`.ci/run` of 2026-12-27 on a clean clone of commit bf42faf, after lvl_delay took the place of the kit delay
-gates on each LVL. Transistor
+Every figure here comes from the `.ci/run` of 2026-12-27 on a clean clone of commit 0777579, which ran
+`signoff run` on `signoff/kosar.toml` and `signoff/dac.toml`, unless the text names another run. Transistor
 figures simulate the half array and the bottom-plate driver from their Magic extraction (capacitance only) and
 the other blocks from their schematics with junction areas and estimated wire loads between blocks. Model
 figures come from `kosar_model`, whose parameters the same bench took from block simulations at its corner and
@@ -68,9 +62,10 @@ on rising edges.
 The conversion latency from the sampling instant to DONE is 10 cycles (2.5 us at 250 kS/s). While EN is low
 the samplers' bootstrap capacitors charge from the supplies, and the top plates follow the input through the
 PMOS halves of the switches and, below about 0.3 V on an input side, through two minimum parking switches a
-sampler that conduct in power-down alone, so no node floats. EN's rising edge starts the bootstraps, the release passes two falling edges, and
+sampler that conduct in power-down alone, so no node floats (every top plate and middle node within
+0.0005 LSB of its input at 0 V and at VREF after 19 us, at every corner, transistors). EN's rising edge starts the bootstraps, the release passes two falling edges, and
 the first frame then starts with its full tracking phase, so its code is valid however long EN was low (first
-conversion after power-up against the second: 0 LSB at every corner, 16 kS/s, transistors, CI run of commit bf42faf). VNEG is below VSS by its working depth from the first sampling instant on. EN falling in
+conversion after power-up against the second: 0 LSB at every corner, 16 kS/s, transistors). VNEG is below VSS by its working depth from the first sampling instant on. EN falling in
 mid-frame abandons the frame without DONE. A SPEED change is synchronised through two falling edges, abandons
 the frame without DONE and restarts the tracking phase.
 
@@ -95,22 +90,23 @@ and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 | DC sweep, worst residual after the mean offset, 6 points, 250 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
 | the same sweep, 5 mismatch seeds | 2 LSB | 0 to 0.5 | | | transistors |
 | one conversion of +0.3 V against code 682 (own row) | 2 LSB | 0 | 0 | 0 | transistors |
-| energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.74 | | | transistors |
-| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.476 | 0.650 | 0.362 | transistors |
-| two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.391 | 0.699 | 0.110 | transistors |
+| energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.73 | | | transistors |
+| trim break-before-make, smaller gap (own row) | 0.2 ns | 0.459 | 0.622 | 0.351 | transistors |
+| two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.391 | 0.744 | 0.128 | transistors |
 | hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.73 | transistors |
-| hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.29 | transistors |
-| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 211 | 191 | 134 | transistors |
-| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 218 | 189 | 144 | transistors |
-| largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.70 | 1.65 | 1.74 (missed) | transistors |
+| hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.43 | transistors |
+| VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 211 | 190 | 133 | transistors |
+| VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 217 | 188 | 144 | transistors |
+| largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.70 | 1.65 | 1.72 (missed) | transistors |
 | first conversion after power-up and EN against the second, +0.2 V, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
-| power at 250 kS/s | 5 uW | 3.60 | | | transistors |
+| power at 250 kS/s | 5 uW | 3.59 | | | transistors |
 | power at 16 kS/s | 0.5 uW | 0.315 | | | transistors |
-| power-down current (stretch) | 10 nA | | | 791 (missed) | transistors |
-| DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.08 to 0.31 | 0.08 to 0.31 | 0.07 to 0.31 | model |
-| INL, 10 mismatch seeds a corner | 1 LSB | 0.09 to 0.30 | 0.09 to 0.31 | 0.11 to 0.32 | model |
-| SNDR, 123.96 kHz at 250 kS/s, 4096 samples (hand runs, final tree) | 55 dB | 59.57 | 60.10 | 58.99 | model |
-| SNDR (stretch) | 57 dB | 59.57 | 60.10 | 58.99 | model |
+| power-down current (stretch) | 10 nA | 20.0 | 1.35 | 796 (missed) | transistors |
+| top plates and middle nodes against their inputs, at 0 V and VREF, after 19 us of power-down (own row) | 1 LSB | 0.00034 | 0.00046 | 0.00017 | transistors |
+| DNL, 10 mismatch seeds a corner | 0.8 LSB | 0.08 to 0.25 | 0.08 to 0.27 | 0.07 to 0.27 | model |
+| INL, 10 mismatch seeds a corner | 1 LSB | 0.11 to 0.24 | 0.10 to 0.24 | 0.10 to 0.23 | model |
+| SNDR, 123.96 kHz at 250 kS/s, 4096 samples | 55 dB | 59.58 | 60.08 | 58.97 | model |
+| SNDR (stretch) | 57 dB | 59.58 | 60.08 | 58.97 | model |
 | model against transistors at the sweep's 6 points | 1 LSB | 0 | | | model and transistors |
 | controller bench failures | 0 | 0 | | | Icarus |
 | outputs unknown after reset | 0 | 0 | | | Icarus |
@@ -137,30 +133,30 @@ the typical Liberty scaled to 0.9 V.
 
 | rate | VDD | of which the pump | VREF | VCM | VDDD, bench | analog total | controller | whole converter |
 |---|---|---|---|---|---|---|---|---|
-| 250 kS/s | 2.68 uW | 0.090 uW | 0.855 uW | 0.007 uW | 0.050 uW | 3.60 uW | 4.08 uW | 7.68 uW |
+| 250 kS/s | 2.68 uW | 0.090 uW | 0.855 uW | 0.007 uW | 0.050 uW | 3.59 uW | 4.08 uW | 7.68 uW |
 | 16 kS/s | 0.255 uW | 0.021 uW | 0.055 uW | 0.0002 uW | 0.004 uW | 0.315 uW | 0.279 uW | 0.594 uW |
 
-VREF gives 668 Cu*VREF a conversion at 250 kS/s (Cu = 6.32 fF) and VCM a net 11. The model draws 483.5 and no
+VREF gives 668 Cu*VREF a conversion at 250 kS/s (Cu = 6.32 fF) and VCM a net 10.7. The model draws 483.5 and no
 net VCM charge at the same code, on the extracted weights (the agreement bench prints it). The difference is the
 extracted array's wiring between bottom plates of different bits and to the substrate, which the model leaves
 out (note on switching charge).
 
 The Walden figure of merit, P / (2^ENOB fs), takes ENOB from the model's SNDR near Nyquist at 250 kS/s
-(hand runs of the dynamic bench on the final tree). The analog power at each corner is the one conversion's
-frame energy times 250 kS/s (CI run of commit 7e05b1f); the controller's at slow and fast is the typical
+The analog power at each corner is the one conversion's
+frame energy times 250 kS/s; the controller's at slow and fast is the typical
 estimate scaled by the square of VDDD (0.81 V and 0.99 V against 0.9 V), a rough figure.
 
 | corner | ENOB | analog power | controller | FoM, analog only | FoM, whole converter |
 |---|---|---|---|---|---|
-| tt | 9.60 | 2.97 uW | 4.08 uW | 15.3 fJ | 36.3 fJ |
-| slow | 9.69 | 2.49 uW | 3.31 uW | 12.0 fJ | 28.1 fJ |
-| fast | 9.51 | 5.00 uW | 4.94 uW | 27.5 fJ | 54.7 fJ |
+| tt | 9.61 | 2.93 uW | 4.08 uW | 15.1 fJ | 36.0 fJ |
+| slow | 9.69 | 2.44 uW | 3.31 uW | 11.9 fJ | 27.9 fJ |
+| fast | 9.50 | 4.69 uW | 4.94 uW | 25.9 fJ | 53.1 fJ |
 
-From the power bench at typical instead, the figure is 18.5 fJ a step for the analog supplies and 39.6 fJ for
-the whole converter at 250 kS/s, and 25.4 and 47.8 fJ at 16 kS/s, where the ENOB of 250 kS/s is assumed.
+From the power bench at typical instead, the figure is 18.5 fJ a step for the analog supplies and 39.4 fJ for
+the whole converter at 250 kS/s, and 25.3 and 47.7 fJ at 16 kS/s, where the ENOB of 250 kS/s is assumed.
 
-With EN low and the clock stopped, the fast corner draws 689 nA from VDD, 12 nA from VREF, 10 nA from VCM and
-79 nA from VDDD, and 1.7 and 3.1 nA flow into the two inputs; the trim's join is open, since the controller holds SMP high.
+With EN low and the clock stopped, the fast corner draws 692 nA from VDD, 15 nA from VREF, 10 nA from VCM and
+79 nA from VDDD, and 2.1 and 2.8 nA flow through the two inputs, at 0 V and VREF; the trim's join is open, since the controller holds SMP high.
 The controller's own leakage with EN low is 23 nW at the fast Liberty (flow script), beside these currents.
 
 ## Off-level below VSS
@@ -173,16 +169,16 @@ low a switch ties VNEG to VSS. The depth follows the PMOS threshold, as does the
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| VNEG below VSS, worst over the hold at 16 kS/s | 211 mV | 191 mV | 134 mV | transistors |
-| VNEG below VSS at the first sampling instant after EN | 218 mV | 189 mV | 144 mV | transistors |
-| largest device voltage in the sampler with its own level shifter, and the pump | 1.70 V | 1.65 V | 1.74 V | transistors |
+| VNEG below VSS, worst over the hold at 16 kS/s | 211 mV | 190 mV | 133 mV | transistors |
+| VNEG below VSS at the first sampling instant after EN | 217 mV | 188 mV | 144 mV | transistors |
+| largest device voltage in the sampler with its own level shifter, and the pump | 1.70 V | 1.65 V | 1.72 V | transistors |
 
 ## Offset
 
 The converter has no offset trim. Without mismatch the sweep's mean offset is 0 LSB at every corner. On the 5
-mismatch seeds of the typical sweep it ranges from -2.2 to +7.8 LSB (transistors; with the level shifters' devices
-added each seed draws differently, and before them the range was -11 to +5 LSB), most of it the comparator's own
-offset, which the model benches measure on the transistor comparator for each seed. The SNDR row runs without
+mismatch seeds of the typical sweep it ranges from -5 to +4 LSB (transistors; each device added to the core
+changes what a seed draws, so the range moves from one version of the core to the next), most of it the
+comparator's own offset, which the model benches measure on the transistor comparator for each seed. The SNDR row runs without
 mismatch; a seed with 10 LSB of offset would clip the test sine at -0.1 dBFS.
 
 ## Linearity
@@ -198,14 +194,13 @@ noise, since DNL and INL describe the static transfer. The plot is seed 1 at tt.
 The dynamic bench converts a sine of 2031 cycles in 4096 samples (123.96 kHz at 250 kS/s) at -0.1 dBFS,
 with kT/C noise, the comparator's offset and noise, and the sampler's on-resistance over the input range
 (3.5 kohm at most at tt, 4.8 kohm at slow). The third harmonic aliases to 122 kHz. The comparator noise
-estimate is 389 uV rms at tt, 288 uV at slow and 489 uV at fast, against 508 uV of quantisation noise. The
-figures are hand runs on the final tree, after the model bench's read of D was fixed.
+estimate is 389 uV rms at tt, 288 uV at slow and 489 uV at fast, against 508 uV of quantisation noise.
 
 | corner | SNDR | ENOB | comparator noise (estimate) |
 |---|---|---|---|
-| tt | 59.57 dB | 9.60 | 389 uV |
-| slow | 60.10 dB | 9.69 | 288 uV |
-| fast | 58.99 dB | 9.51 | 489 uV |
+| tt | 59.58 dB | 9.61 | 389 uV |
+| slow | 60.08 dB | 9.69 | 288 uV |
+| fast | 58.97 dB | 9.50 | 489 uV |
 
 A hand run of the same bench at the fast corner with the supply at 1.08 V read 58.6 dB on the sampler before
 the off-level (commit a6c7f26).

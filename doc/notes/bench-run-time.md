@@ -349,3 +349,15 @@ check. Against the run of commit d533df7 the waves are 10 to 15 minutes shorter 
 wake-at-slow runs are still as long as a sweep, so the run needs two full waves whatever the sweep's length;
 the next cut has to take devices or time points out of every whole-converter run, or a second wave's worth of
 runs out of CI.
+
+### The clean-clone run of commit 0777579
+
+`.ci/run` on a clean clone of commit 0777579 (2026-12-27, eight cores, HOME from mktemp, CI=true, no other run
+of ours on the machine) ended SIGNOFF OPEN on both configurations in 124.4 minutes and 764 CPU-minutes, over
+the 120 minutes that CI gets. The first wave took 43 to 47 minutes; the second held the fifth seed (47), the
+power deck (54.4), the hold deck (51.5) and the wake deck (27, 27 and 45 at tt, fast and slow); the one
+conversion took 9.3 to 9.4 minutes, and the faults 26 after the spec check, where the n-side driver fault's
+three one-conversion runs took 9 to 17 minutes each, two at a time. That commit adds five MOS to each sampler
+and a fault of three power-down runs. The one-conversion deck at tt, run four at a time on the same machine
+that day, took 519 s on the core of commit dc0c940 and 537 s on that of 0777579, so the parking switches
+account for about 3% and the machine's speed on the day for most of the 22 minutes over the run of bf42faf.

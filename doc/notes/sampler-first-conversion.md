@@ -147,3 +147,7 @@ LSB at tt, slow and fast. With the parking switches' gates on track_level (the p
 slow with the sparse solver. That happened with the inputs at the ends and the former circuit, and with the
 inputs at mid-scale and the stacked pairs. KLU with 1 Tohm on every node settled it, but the runs at tt and
 fast were stopped after more than three times the sparse solver's run time.
+
+The clean-clone CI run of commit 0777579 read the same: `powerdown_plates` 0.00034, 0.00046 and 0.00017 LSB,
+the first conversion 626 twice at every corner, the plates deck 0.43 LSB at fast with VNEG 133 mV and 1.72 V
+across its worst device, and the planted fault 230, 252 and 171 LSB.
