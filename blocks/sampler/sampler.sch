@@ -285,7 +285,7 @@ C {lab_pin.sym} 1230 870 0 0 {name=l182 lab=SMP}
 C {lab_pin.sym} 1270 900 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1270 870 0 1 {name=l184 lab=VSS}
 T {PARKING SWITCHES} 1250 -400 0 0 0.3 0.3 {}
-T {The PMOS halves barely conduct below about 0.3 V, so in power-down mid and TOP reach the input there through these. park is at VDD in power-down and on VNEG otherwise. Minimum size: longer devices leak more in hold on this process, and stacked pairs left nodes that only leakage held.} 1250 -380 0 0 0.2 0.2 {}
+T {The PMOS halves barely conduct below about 0.3 V, so in power-down mid and TOP reach the input there through these. Minimum size: longer devices leak more in hold on this process, and stacked pairs left nodes that only leakage held.} 1250 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -280 0 0 {name=M33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
