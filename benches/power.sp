@@ -51,9 +51,9 @@ xload9 l9 d9 vddd 0 sg13g2_inv_1
 xload0 l0 d0 vddd 0 sg13g2_inv_1
 xloaddone ldone done vddd 0 sg13g2_inv_1
 
-* The step is held to 10 ns, which ran the 16 kS/s frames more than twice as fast as 50 ns and as fast as
-* 20 ns (note on bench run time).
-.tran 10n 175.8u 0 10n
+* The step is held to 30 ns. With KLU, 50 ns ran the 16 kS/s frames less than half as fast as 10 ns, and
+* on the sparse solver 30 ns read the same power as 10 ns within 0.2% (note on bench run time).
+.tran 10n 175.8u 0 30n
 .control
 save @n.xadc.xcore.xpump.xm1.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm3.nsg13_lv_pmos[ids]
 + @n.xadc.xcore.xpump.xm5.nsg13_lv_pmos[ids] @n.xadc.xcore.xpump.xm6.nsg13_lv_pmos[ids]

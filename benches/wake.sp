@@ -8,7 +8,9 @@ KOSAR wake: first conversion after power-up and EN against the second, at 16 kS/
 .include $ROOT/blocks/kosar_adc/kosar_adc.spice
 .param vdd=1.2 vref=0.9 vcm=0.45 vddd=0.9
 * The sparse solver, not KLU: at 16 kS/s KLU ran this deck 1.15 to 1.3 times slower (note on bench run time).
-.option method=gear reltol=3e-4
+* 1 Tohm from every node to ground keeps its pivots at -40 C, where it factored the matrix six times slower
+* than at 27 C; the top plates lose under 0.01 LSB to it in a frame.
+.option method=gear reltol=3e-4 rshunt=1e12
 
 * INPUT: centre of code 626, each side near mid-rail
 .param code=626
@@ -49,9 +51,9 @@ xloaddone ldone done vddd 0 sg13g2_inv_1
 
 * The second conversion already equals the third at every corner (683 at all three, sign-off run of
 * 2026-12-25 on a clone of commit f8d8af3), so the run stops after the second.
-* The step is held to 10 ns: at 50 ns the run at slow stopped with "timestep too small" at a clock edge
-* of the second frame, as the hold deck did at tt.
-.tran 10n 146u 0 10n
+* The step is held to 30 ns: at 50 ns the run at slow stopped with "timestep too small" at a clock edge
+* of the second frame, as the hold deck did at tt, and 10 ns took a fifth more iterations.
+.tran 10n 146u 0 30n
 .control
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(xadc.smp) v(xadc.xcore.vneg)
 + v(inp) v(inn) v(xadc.xcore.top_p) v(xadc.xcore.top_n)
