@@ -76,14 +76,11 @@ convert: all
 	signoff sim signoff/kosar.toml convert --corner tt --samples 0 --out build/sim/convert-tt
 
 # TESTS
-# Sign-off starts twice as many runs as there are cores. The nine whole-converter sweeps then share the
-# cores with the power, hold and wake decks from the start, instead of the ninth following the others.
-RUNS ?= $(shell echo $$(( 2 * $$(nproc) )))
 test: all
 	tclsh tests/run.tcl
 	python3 -m unittest discover -s tests/metrics -v
-	signoff run -j $(RUNS) signoff/dac.toml
-	signoff run -j $(RUNS) signoff/kosar.toml
+	signoff run signoff/dac.toml
+	signoff run signoff/kosar.toml
 
 clean:
 	rm -rf build
