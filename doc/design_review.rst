@@ -58,7 +58,7 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - High
      - Kit inverters in the controller's output buffers make LVLB and SMPB.
      - ``sweep`` at every corner; planted fault ``n_driver_on_p_level`` (the C7 driver of the n side on LVL7),
-       aimed at ``convert_error``, reads 170 LSB at every corner and is caught
+       aimed at the driver map ``driver_map``, puts that plate 0.9 V from its rail at every corner and is caught
    * - 6
      - PH1 fell before LVL changed, so small caps returned to their old rail and the two-step saving was
        lost.
@@ -172,8 +172,8 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - The CPU count left out the faults, which rerun their row at every corner: aimed at the sweep and
        power decks they cost about 290 CPU-minutes.
      - Medium
-     - Faults are aimed at short rows: ``n_driver_on_p_level`` at the one-conversion row ``convert_error``
-       at every corner, the comparator fault at ``power_16k`` as before.
+     - Faults are aimed at short rows: ``n_driver_on_p_level`` at the DC driver map at every corner, the
+       comparator fault at the one conversion's energy at tt.
      - The CI time of the clean-clone run, printed in the README. The model's 33 runs take about a minute
        each, and its circuit fault is aimed at ``sndr`` (three dynamic runs), never at a sweep
    * - R5
@@ -295,10 +295,11 @@ yet, the row says so and the item stands in ``signoff/pending``.
      - The sweep at the slow corner took 25 of the 30 minutes that signoff allows a run, and the CI run
        of commit 08c6cb3 failed; the shifters and delay gates take the core from 788 to 1260 MOS.
      - High
-     - ``patience = 3`` gives every run 90 minutes, since the slow sweep then took 59.5 of 60; the wake
-       deck's step is held to 10 ns after it stopped with "timestep too small" at slow (note on bench run
-       time).
-     - CI time per bench in the README, from the clean-clone run of commit 7e05b1f (106.7 minutes, 593 CPU-minutes)
+     - ``patience = 3`` gives every run 90 minutes, since the slow sweep then took 59.5 of 60; the wake,
+       power and hold decks step at most 30 ns, and the wake deck's 1 Tohm shunts keep the slow corner as fast as
+       tt (note on bench run time).
+     - CI time per bench in the README, from the clean-clone run of commit 0777579 (124.4 minutes, 764
+       CPU-minutes), and the cuts since in the note on bench run time
    * - R14
      - The model bench wrote D at the instant DONE rose; with D and DONE behind different clock gates it read
        a half-loaded code in 270 of 4096 frames, and the dynamic bench fell to 4.7 dB in CI.

@@ -47,13 +47,14 @@ estimate from .noise. Controller power is an estimate from OpenROAD on the route
 | energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.73 | | | transistors | met |
 | trim break-before-make, smaller gap (own row) | 0.2 ns | 0.459 | 0.622 | 0.351 | transistors | met |
 | two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.391 | 0.744 | 0.128 | transistors | met |
-| hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.73 | transistors | met, figure numerically uncertain |
+| driver map: every bottom plate against the rail its bit's LVL selects, DC (own row) | 1000 uV | 0.1 | 0.004 | 3.7 | transistors, `signoff sim` hand runs | met |
+| hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.13 | transistors, hand run at a 30 ns step | met, figure numerically uncertain (0.73 at 10 ns) |
 | hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.43 | transistors | met |
 | VNEG below VSS, worst over the hold, 16 kS/s (own row) | 100 mV | 211 | 190 | 133 | transistors | met |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 217 | 188 | 144 | transistors | met |
 | largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.70 | 1.65 | 1.72 | transistors | missed, pending |
 | first conversion after power-up and EN against the second, +0.2 V, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors | met |
-| power at 250 kS/s, VDD, VREF, VCM and VDDD (pump 0.090) | 5 uW | 3.59 | | | transistors | met |
+| power at 250 kS/s, VDD, VREF, VCM and VDDD (pump 0.090) | 5 uW | 3.60 | | | transistors, hand run at a 30 ns step (3.59 at 10 ns) | met |
 | power at 16 kS/s (pump 0.021) | 0.5 uW | 0.315 | | | transistors | met |
 | power-down current (stretch): VDD, VREF, VCM and VDDD | 10 nA | 20.0 | 1.35 | 796 (692, 15, 10, 79) | transistors | missed, stretch |
 | top plates and middle nodes against their inputs, at 0 V and VREF, after 19 us of power-down (own row) | 1 LSB | 0.00034 | 0.00046 | 0.00017 | transistors | met |
@@ -91,7 +92,7 @@ range (`powerdown_plates`).
 The samplers hold their NMOS gates on VNEG from the pump, which ends the hold leakage of the top-side NMOS at
 85 C (3.41 LSB before). The hold deck on the array carries the kit's 55 mohm in series with each of 512 units
 on a floating plate, and with its clock running ngspice adds up to several millivolts of numerical drift there:
-the fast corner has read 0.34 and 0.74 LSB in runs that differ only in step and start, and 5.4 LSB in one run
+the fast corner has read 0.13, 0.34 and 0.74 LSB in runs that differ only in step and start, and 5.4 LSB in one run
 before the deck started from rest. The plates deck, with the same blocks on two cap_cmim plates a side, resolves
 the drift and stands in for it (note on the hold deck's numerical drift). The device-stress row is missed: in
 hold the bootstrap PMOS and the level shifter span VDD and VNEG, 1.467 V at fast, and the edges of SMP add to
@@ -112,11 +113,13 @@ extracted array's wiring between plates adds the rest (note on switching charge)
 `signoff/dac.toml`. Only a last line of SIGNOFF PASS is signed off. The drawn core's run ends SIGNOFF OPEN,
 because the items in `signoff/pending` are open; each has its reason there. The clean-clone `.ci/run` of
 commit 0777579 (2026-12-27, eight cores, HOME from mktemp, CI=true) ended SIGNOFF OPEN on both
-configurations, exit 0: 24 of the 27 items of the spec check of signoff/kosar.toml passed, and the three missed (device stress
-and the controller's two power rows) stand in `signoff/pending`, the drawn core's run was open only on the
-top-plate parasitic, and all five planted faults of the converter and the layout fault of the drawn core were
-caught. It took 124.4 minutes and 764 CPU-minutes, over the 120 minutes that CI gets (`signoff/pending`). Every row and part of the specification is built; what
-stays open are misses, each with its best figure.
+configurations, exit 0: 24 of the 27 items of the spec check of signoff/kosar.toml passed, and the three
+missed (device stress and the controller's two power rows) stand in `signoff/pending`, the drawn core's run
+was open only on the top-plate parasitic, and all five planted faults of the converter and the layout fault
+of the drawn core were caught. It took 124.4 minutes, and the CI run of commit dd87435, on the same circuit,
+did not finish within its 120 minutes. The changes to the benches' run time since then are in the note on
+bench run time, and the state of the clean-clone run of commit b007d73 is under Testbenches. Every row and
+part of the specification is built; what stays open are misses, each with its best figure.
 
 ## Getting started
 
@@ -173,32 +176,33 @@ last `signoff run` of `signoff/kosar.toml` (`SPEC=` names another run's spec fol
 
 Converter benches and the drawn core's benches are in `benches/` and are run by `signoff` at each corner;
 block benches sit beside their schematics and are run by hand at the corner written in them. Converter bench
-times are wall-clock from the clean-clone CI run of commit 0777579 (2026-12-27), with up to eight runs sharing
-eight cores; block bench times are hand runs on one thread. That whole `.ci/run` took 124.4 minutes and 764
-CPU-minutes of user time, against the 30 minutes and 200 CPU-minutes it aims at and over the 120 minutes that
-CI gets (`signoff/pending`): nine whole-converter sweeps (the agreement bench's, three corners and five seeds)
-fill the eight cores for 43 to 47 minutes, the ninth and the power, hold and wake decks take as long again,
-and the faults 26 minutes after. The run of commit bf42faf, one day earlier on the same kind of machine,
-took 102.4 minutes and 639 CPU-minutes; the one-conversion deck at tt, four runs side by side on this
-machine, took 519 s on the core of commit dc0c940 and 537 s on that of 0777579, which adds the parking
-switches (hand runs), so most of the difference is the machine's speed on the day.
-The runs of commits 3a2f9d5 and 77f8422, before the level shifters and the delay gates took the core from
-788 to 1260 MOS, took 40.0 and 52.8 minutes (247 and 292 CPU-minutes). Every run may take 90 minutes
-(`patience = 3`). The sweep deck is over the ten minutes asked of a transistor run. The sweep and
-one-conversion decks use KLU, which halved the one conversion at slow (614 s against 1245 s, hand runs), while
-the wake and power decks, which KLU slowed, keep the sparse solver; the hold deck on the array runs at fast
-alone, each LVL passes lvl_delay in place of three kit delay gates (180 MOS fewer, the PSP model being three
-quarters of a run's time), and the power deck measures one 250 kS/s frame at a 10 ns step (note on bench run
-time).
+times are wall-clock from the clean-clone CI run of commit 0777579 (2026-12-27), with up to eight runs
+sharing eight cores, unless the row names another run; block bench times are hand runs on one thread. That
+whole `.ci/run` took 124.4 minutes and 764 CPU-minutes of user time, against the 30 minutes and 200
+CPU-minutes it aims at (`signoff/pending`), and the CI run of commit dd87435 on the same circuit did not finish
+within its 120 minutes. Nine whole-converter sweeps (the agreement bench's, three corners and five seeds) fill
+the eight cores for 43 to 47 minutes, the ninth follows with the power, hold and wake decks, and the faults
+took 26 minutes after them. Since then the 16 kS/s decks step at most 30 ns, the wake deck factors at -40 C as
+fast as at 27 C, and the n-side driver fault runs on the driver map in place of three one-conversion runs
+(note on bench run time). The clean-clone `.ci/run`
+of commit b007d73, whose decks are those of this tree but for the hold deck's 10 ns step, was still running
+when this was written. Its sweeps took 53 to 58.5 minutes, on a machine about 1.2 times slower than on the day
+of the 0777579 run, and read the same codes, and its wake decks took 26.0 to 27.1 minutes at all three corners. Every run may take 90 minutes (`patience = 3`). The sweep deck is over the ten
+minutes asked of a transistor run. The sweep and one-conversion decks use KLU, which halved the one conversion
+at slow (614 s against 1245 s, hand runs). The wake and power decks, which KLU slowed, keep the sparse solver,
+and the wake deck's 1 Tohm from every node to ground lets it factor at -40 C as fast as at 27 C. The hold deck
+on the array runs at fast alone, and each LVL passes lvl_delay in place of three kit delay gates (180 MOS
+fewer, the PSP model being three quarters of a run's time).
 
 | bench | purpose | runs in CI | run time |
 |---|---|---|---|
-| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 43 to 47 min |
-| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s, the energy of its frame, the trim's two break-before-make gaps and the two-step order at the drivers; also `make convert` | 3 corners, 4 more in faults | 9.3 to 9.4 min |
-| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, the comparator idle and the clock at 16 kS/s, input held and swung at both ends | fast | 51.5 min |
+| `benches/sweep.sp` | six DC points at odd and even code centres over +-0.8 of full scale, 250 kS/s | 3 corners, 5 seeds | 43 to 47 min; 53 to 56 in the run of commit b007d73 |
+| `benches/convert.sp` | one conversion of +0.3 V at 250 kS/s, the energy of its frame, the trim's two break-before-make gaps and the two-step order at the drivers; also `make convert` | 3 corners, 1 more in a fault | 9.3 to 9.4 min |
+| `benches/hold.sp` | top-plate drift over 62.5 us with the DAC held, the comparator idle and the clock at 16 kS/s, input held and swung at both ends; 30 ns step | fast | 51.5 min at a 10 ns step; 58 min at 30 ns in a hand run with seven to thirteen others on the machine |
 | `benches/hold_plates.sp` | the same drift with both samplers, the comparator and the pump on two cap_cmim plates a side; VNEG over the hold; largest device voltage of the p-side sampler and the pump | 3 corners | 4.2 to 4.5 min |
-| `benches/wake.sp` | from power-up (supplies up from 0 in 100 ns, the controller's reset with SMP high before they are up), EN at 6.5 us, +0.2 V at 16 kS/s; the first code against the second; VNEG and the top plates' error at the first sampling instant; 10 ns step; every supply is at 0 V at its operating point, which at slow ngspice finds only by its transient fallback (signoff notes it) | 3 corners | 27 min, 45 min at slow |
-| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5, each supply's share and the pump's; 10 ns step | tt | 54.4 min |
+| `benches/wake.sp` | from power-up (supplies up from 0 in 100 ns, the controller's reset with SMP high before they are up), EN at 6.5 us, +0.2 V at 16 kS/s; the first code against the second; VNEG and the top plates' error at the first sampling instant; 30 ns step, 1 Tohm from every node to ground; every supply is at 0 V at its operating point, which at slow ngspice finds only by its transient fallback (signoff notes it) | 3 corners | 26.0 to 27.1 min (run of commit b007d73); 27 min, 45 at slow, at a 10 ns step |
+| `benches/power.sp` | integer frames at 16 and 250 kS/s, a SPEED and clock change in cycle 5, each supply's share and the pump's; 30 ns step | tt | 54.4 min at a 10 ns step |
+| `benches/driver_map.sp` | every bottom plate of both arrays against the rail its bit's LVL selects, all LVL high and then low, from rest | 3 corners, 3 more in a fault | 44 s for the three corners (`signoff sim`, hand run) |
 | `benches/powerdown.sp` | from power-up with EN low: VDD, VREF, VCM, VDDD and input current, and each top plate and middle node against its input once the input sides have moved to 0 V and VREF | 3 corners, 3 more in a fault | 1.8 to 3.1 min |
 | `benches/model.tcl linearity` | array, comparator and sampler at the run's corner and seed, then an 18432-conversion ramp through the model; DNL and INL | 3 corners, 10 seeds each | 1.4 to 2.7 min |
 | `benches/model.tcl dynamic` | the same block runs, then a 4096-sample sine at 123.96 kHz through the model; SNDR | 3 corners, 3 more in a fault | 1.0 to 1.1 min |
@@ -225,7 +229,7 @@ passives against the transistors both ways); the table and the misses are in the
 
 | fault | slip | aimed at | result in the clean-clone CI run of commit 0777579 |
 |---|---|---|---|
-| `n_driver_on_p_level` | the n-side C7 driver on the p-side level | `convert_error` | code 512 for 682 at every corner, caught |
+| `n_driver_on_p_level` | the n-side C7 driver on the p-side level | `driver_map` | the n-side C7 plate 0.9 V from its rail at tt in a patched copy (`signoff sim`, hand run); on `convert_error` before, code 512 for 682 at every corner |
 | `comparator_tail_to_vdd` | the preamplifier tail pulled to VDD in reset | `convert_energy` | 92.8 pJ against 20, caught |
 | `cdac_c8_unit_on_c7` | one C8 unit of the layout on the C7 bus | `cdac_weight` | 1.0 unit at every corner, caught |
 | `sampler_boost_cap_to_vss` | the sampler's bootstrap capacitor on VSS in place of its switched plate | `sndr` (model) | 43.1 to 51.5 dB at the three corners, caught |

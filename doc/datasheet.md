@@ -17,7 +17,7 @@ with the digital pins, and level shifters carry its outputs, CLK and EN into the
 | input | differential, +-VREF full scale (+-0.9 V), each side 0 to 0.9 V around VCM |
 | SNDR near Nyquist, 250 kS/s | 59.58 dB at tt, 58.97 dB worst corner (model) |
 | DNL, INL over 10 mismatch seeds a corner | 0.27 LSB, 0.24 LSB worst (model) |
-| power at tt, VDD, VREF, VCM and VDDD | 3.59 uW at 250 kS/s, 0.315 uW at 16 kS/s, the pump and shifters included (transistors) |
+| power at tt, VDD, VREF, VCM and VDDD | 3.60 uW at 250 kS/s (hand run at the power deck's 30 ns step), 0.315 uW at 16 kS/s, the pump and shifters included (transistors) |
 | controller power at tt, VDDD 0.9 V | 4.08 uW at 250 kS/s, 0.279 uW at 16 kS/s (routed design, an estimate) |
 | figure of merit, P / (2^ENOB fs), 250 kS/s, tt | 39.4 fJ a step with the controller, 18.5 fJ without |
 | power-down current at 85 C, fast | 796 nA (transistors; the 10 nA stretch goal is not met) |
@@ -93,13 +93,14 @@ and fast (ff, 1.32 V and 0.99 V, 85 C, bcs passives).
 | energy of that conversion's frame, VDDD included (own row) | 20 pJ | 11.73 | | | transistors |
 | trim break-before-make, smaller gap (own row) | 0.2 ns | 0.459 | 0.622 | 0.351 | transistors |
 | two-step order at the drivers, smaller gap (own row) | 0.1 ns | 0.391 | 0.744 | 0.128 | transistors |
-| hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.73 | transistors |
+| driver map: every bottom plate against the rail its bit's LVL selects, DC (own row) | 1000 uV | 0.1 | 0.004 | 3.7 | transistors, `signoff sim` hand runs |
+| hold drift over 62.5 us, DAC held and comparator idle, input held and swung | 1 LSB | | | 0.13 (hand run at a 30 ns step; 0.73 at 10 ns) | transistors |
 | hold drift over 62.5 us, DAC held and comparator idle, input held and swung, on two cap_cmim plates a side (own row) | 1 LSB | | | 0.43 | transistors |
 | VNEG below VSS over the hold, 16 kS/s (own row) | 100 mV | 211 | 190 | 133 | transistors |
 | VNEG below VSS at the first sampling instant after EN (own row) | 100 mV | 217 | 188 | 144 | transistors |
 | largest device voltage, sampler with its own level shifter, and pump (own row) | 1.5 V | 1.70 | 1.65 | 1.72 (missed) | transistors |
 | first conversion after power-up and EN against the second, +0.2 V, 16 kS/s | 2 LSB | 0 | 0 | 0 | transistors |
-| power at 250 kS/s | 5 uW | 3.59 | | | transistors |
+| power at 250 kS/s | 5 uW | 3.60 (hand run at a 30 ns step; 3.59 at 10 ns) | | | transistors |
 | power at 16 kS/s | 0.5 uW | 0.315 | | | transistors |
 | power-down current (stretch) | 10 nA | 20.0 | 1.35 | 796 (missed) | transistors |
 | top plates and middle nodes against their inputs, at 0 V and VREF, after 19 us of power-down (own row) | 1 LSB | 0.00034 | 0.00046 | 0.00017 | transistors |
@@ -129,11 +130,12 @@ The power bench converts code 683 over whole frames at typical. Each supply's sh
 the frames. The pump's share is the channel current of its PMOS on VDD, an estimate. VDDD in the bench feeds
 the input side of the level shifters and the buffers on VDDD; the controller itself runs in d_cosim, and its
 power is OpenROAD's estimate on the routed design with the switching activity of the self-checking bench, at
-the typical Liberty scaled to 0.9 V.
+the typical Liberty scaled to 0.9 V. The table is a hand run of the power deck at its 30 ns step, which read
+within 0.2% of the same deck at 10 ns in the CI run of commit 0777579.
 
 | rate | VDD | of which the pump | VREF | VCM | VDDD, bench | analog total | controller | whole converter |
 |---|---|---|---|---|---|---|---|---|
-| 250 kS/s | 2.68 uW | 0.090 uW | 0.855 uW | 0.007 uW | 0.050 uW | 3.59 uW | 4.08 uW | 7.68 uW |
+| 250 kS/s | 2.69 uW | 0.090 uW | 0.855 uW | 0.007 uW | 0.050 uW | 3.60 uW | 4.08 uW | 7.68 uW |
 | 16 kS/s | 0.255 uW | 0.021 uW | 0.055 uW | 0.0002 uW | 0.004 uW | 0.315 uW | 0.279 uW | 0.594 uW |
 
 VREF gives 668 Cu*VREF a conversion at 250 kS/s (Cu = 6.32 fF) and VCM a net 10.7. The model draws 483.5 and no

@@ -361,3 +361,73 @@ three one-conversion runs took 9 to 17 minutes each, two at a time. That commit 
 and a fault of three power-down runs. The one-conversion deck at tt, run four at a time on the same machine
 that day, took 519 s on the core of commit dc0c940 and 537 s on that of 0777579, so the parking switches
 account for about 3% and the machine's speed on the day for most of the 22 minutes over the run of bf42faf.
+
+## CI timed out on commit dd87435
+
+### What was seen
+
+The CI run of commit dd87435, whose circuit is that of 0777579, did not finish within its 120 minutes. It had
+printed the spec check of `signoff/kosar.toml` and was running the faults. Our clean-clone run of 0777579 had
+taken 124.4 minutes.
+
+### Cause
+
+signoff starts runs in the order of the rows, one a core. The agreement bench's sweep, the three corner sweeps
+and four mismatch seeds filled the eight cores for 43 to 47 minutes. The fifth seed then started with the power
+(54.4 minutes), hold (51.5) and wake decks (27, 27 and 45), so the second wave was as long as the first. The
+faults added 26 minutes, most of them the n-side driver fault's three one-conversion runs, two at a time.
+
+### Trials
+
+Copies of the decks of that CI run were run directly in ngspice with `rusage all`, seven to fourteen runs on
+eight cores, so times compare only within one batch.
+
+| deck | setting | iterations | result |
+|---|---|---|---|
+| one conversion, tt | as built (gear) | 42398 | 704 s, code 682 |
+| one conversion, tt | `method=trap` | 33428 | 575 s, code 683 |
+| one conversion, slow and fast | `method=trap` | 34262 and 34280 | codes 683 and 684, against 682 |
+| one conversion, tt | `method=trap reltol=1e-4` | 44290 | code 682 |
+| sweep, tt | `method=trap` | | "timestep too small" at 19.8 us |
+| wake to 40 us, tt | step of 10, 30, 60 and 150 ns | 27699, 22485, 21402 and 21188 | |
+| wake to 40 us, slow | sparse, as built | 33912 | 349 of 1001 s factoring |
+| wake to 40 us, slow | KLU | 76203 | 1288 s |
+| wake to 40 us, slow | sparse with `rshunt=1e12` | 28082 | 55 of 801 s factoring |
+| wake, three corners | sparse with `rshunt=1e12`, 30 ns | | 626 and 626, VNEG 217.6, 188.1 and 143.7 mV |
+| power, tt | 30 ns step | 206903 | 3.599 and 0.3151 uW, against 3.595 and 0.3150 |
+| hold, fast | 30 ns step | | 0.128 LSB, against 0.726 at 10 ns |
+| hold, fast | `method=trap` | | 0.901 LSB |
+| one conversion with the n-side fault on C7, and on C4 | | | 783 s and 792 s |
+
+Trapezoidal integration moved the code by up to two LSB and stopped the sweep, so the whole-converter decks
+stay on gear. Past 30 ns the 16 kS/s decks gain little, because the clock edges set their points. The hold
+deck's figure moves with its step, as the note on its numerical drift says, and neither step gives a figure
+to trust below a few millivolts; the deck on plates, which resolves it, reads 0.43 LSB at fast. Moving the
+fault from C7 to C4 did not shorten its runs.
+
+A clean-clone `.ci/run` of commit 88861ed also ran signoff with `-j 16` on the eight cores, so that the nine
+sweeps and the 16 kS/s decks would start together. After 88 minutes no sweep had finished, nor had the hold and
+power decks, and it was stopped. The sharing cost more than the second wave it was to save: the deck on plates
+took 10 to 11 minutes against 4.2 to 4.5, and the flow 14.2 against 6.4.
+
+### Fix
+
+- The wake deck takes `rshunt=1e12`, as the KLU decks do, and a 30 ns step. The power and hold decks take a
+  30 ns step. The hold deck at fast, one of the longest runs of the second wave, took 948 s for its first case
+  against 1356 s at 10 ns in the same batch, and ran all four cases through (0.128 LSB).
+- The n-side driver fault is aimed at a new row, the driver map, which reads every bottom plate of both arrays
+  against the rail that its LVL selects, DC at both levels (0.1, 0.004 and 3.7 uV at tt, slow and fast, and
+  0.9 V with the fault). The faults then end with the comparator fault's one-conversion run.
+- signoff keeps one run a core.
+
+### The clean-clone run of commit b007d73
+
+`.ci/run` on a clean clone of commit b007d73 (2026-12-27, eight cores, HOME from mktemp, CI=true), whose
+decks are those of the final tree but for the hold deck's 10 ns step, started at 22:37 UTC. Its sweeps took 53
+to 58.5 minutes, against 43 to 47 in the run of 0777579, so the machine ran about 1.2 times slower that day,
+and they read the same codes and offsets. Its wake decks took 26.0 to 27.1 minutes at all three corners,
+against 27, 27 and 45 minutes at a 10 ns step in the run of 0777579, and read 626 and 626 with VNEG 217.6,
+188.1 and 143.7 mV. When this note was written, 86 minutes in, the fifth seed, the power deck and the hold deck
+were still running, so the run's total time is not known. From the times above we estimate about 100 minutes
+for this tree on the machine of the 0777579 run, with the fifth seed and the power deck ending the second wave
+and the comparator fault's one conversion the last of the faults. That is an estimate, not a run.
