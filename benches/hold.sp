@@ -58,8 +58,8 @@ xcore inp inn vref vcm clk en smp conv spd
 * which ngspice fails to find at tt and slow. The run starts from rest instead, as at power-up, and the
 * plates track the input for 33 us before the sampling instant.
 * The step is held to 30 ns: at 50 ns the run at tt stopped with "timestep too small" at a clock edge of
-* the hold. The figure moves with the step (0.13 LSB at fast against 0.73 at 10 ns), as the numerical drift
-* on the 512 units does, and the deck on plates stands in for it.
+* the hold. The figure moves with the step, as the numerical drift on the 512 units does, so the deck on
+* plates stands in for it (signoff/pending).
 .tran 10n {sample+63.2u} 0 30n uic
 .control
 save v(xcore.top_p) v(xcore.top_n)
